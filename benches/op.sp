@@ -1,0 +1,56 @@
+* atrgc13 operating point: level table and saturation margins at code 8
+
+.include ../cells/atrgc13.spice
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iref vdd iref 20u
+
+* PHOTODIODE, DARK
+Cpd pd 0 0.5p
+Rpd pd in 50
+Cpad in 0 100f
+
+Xdut in out iref t0 t1 t2 t3 vdd vss atrgc13
+Cload out 0 150f
+
+* CODE 8
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 {vdd}
+
+.control
+op
+let level_g2 = v(xdut.xinput.g2)
+let level_in = v(in)
+let level_a = v(xdut.a)
+let level_d = v(xdut.d)
+let level_x = v(xdut.x)
+let level_y = v(xdut.y)
+let level_out = v(out)
+let level_vbst = v(xdut.vbst)
+let i1_ma = @n.xdut.xinput.xm1.nsg13_lv_nmos[ids]*1e3
+let m2_margin_mv = (@n.xdut.xinput.xm2.nsg13_lv_nmos[vds] - @n.xdut.xinput.xm2.nsg13_lv_nmos[vdss])*1e3
+let m4_margin_mv = (abs(@n.xdut.xinter.xm4.nsg13_lv_pmos[vds]) - abs(@n.xdut.xinter.xm4.nsg13_lv_pmos[vdss]))*1e3
+let sink_margin_mv = (@n.xdut.xinput.xms1.nsg13_lv_nmos[vds] - @n.xdut.xinput.xms1.nsg13_lv_nmos[vdss])*1e3
+let source_margin_mv = (abs(@n.xdut.xinput.xmp1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xinput.xmp1.nsg13_lv_pmos[vdss]))*1e3
+let buffer_sink_margin_mv = (@n.xdut.xbuffer.xms1.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xms1.nsg13_lv_nmos[vdss])*1e3
+let supply_ma = -i(Vdd)*1e3
+echo "level_g2 = $&level_g2"
+echo "level_in = $&level_in"
+echo "level_a = $&level_a"
+echo "level_d = $&level_d"
+echo "level_x = $&level_x"
+echo "level_y = $&level_y"
+echo "level_out = $&level_out"
+echo "level_vbst = $&level_vbst"
+echo "i1_ma = $&i1_ma"
+echo "supply_ma = $&supply_ma"
+echo "m2_margin_mv = $&m2_margin_mv"
+echo "m4_margin_mv = $&m4_margin_mv"
+echo "sink_margin_mv = $&sink_margin_mv"
+echo "source_margin_mv = $&source_margin_mv"
+echo "buffer_sink_margin_mv = $&buffer_sink_margin_mv"
+.endc
+.end
