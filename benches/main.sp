@@ -18,8 +18,8 @@ save v(out) v(in) i(Vdd) v(vdd) v(finished) v(c0) v(c1) v(c2) v(c3) v(held_low) 
 tran 1n 21u
 meas tran out_final find v(out) at=5.9u
 let settle_error = abs(v(out) - out_final)/out_final
-meas tran settled when settle_error=0.01 cross=last from=0.1u to=5.9u
-let startup_us = (settled - 0.1u)*1e6
+let ramp_us = time*1e6 - 0.1
+meas tran startup_us find ramp_us when settle_error=0.01 cross=last from=0.1u to=5.9u
 let supply_power = -i(Vdd)*v(vdd)
 meas tran idle_power avg supply_power from=19.8u to=20.4u
 let power_mw = idle_power*1e3
@@ -33,7 +33,6 @@ meas tran b3 find v(c3) at=20.4u
 meas tran finish find v(finished) at=20.4u
 let code = floor(8*b3 + 4*b2 + 2*b1 + b0 + 0.5)
 echo "pulse_mv = $&pulse_mv"
-echo "startup_us = $&startup_us"
 echo "power_mw = $&power_mw"
 echo "code = $&code"
 .endc

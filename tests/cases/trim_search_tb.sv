@@ -122,6 +122,8 @@ module trim_search_tb;
 
         wait_done(cycles);
         check(done, $sformatf("search for code %0d ended", target));
+        check(cycles + 1 == SEARCH_CYCLES,  // one edge spent above
+              $sformatf("search in %0d cycles, got %0d", SEARCH_CYCLES, cycles + 1));
         check(code == 4'(target), $sformatf("code %0d found, got %0d", target, code));
         check(!$isunknown(outputs), "outputs known after search");
         check(!force_hi, "force_hi low after search");
@@ -137,6 +139,8 @@ module trim_search_tb;
 
     initial begin
         int cycles;
+
+        $timeformat(-9, 0, " ns", 0);
 
         // RESET
         wait_cycles(3);

@@ -1,0 +1,23 @@
+ROOT := $(CURDIR)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+include rtl/Makefile.inc
+
+.PHONY: all main test test-own signoff op-record
+
+all: main
+
+main: cosim
+	signoff sim signoff/atrgc13.toml main --corner typ
+
+test: test-own signoff
+
+test-own: test-rtl cosim-test
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+signoff: cosim
+	@set -e; for config in $(CONFIGS); do echo "== $$config"; signoff run $$config; done
+
+# Level table and saturation margins, recorded in doc/operating_point.txt.
+op-record:
+	python3 benches/record_op.py > doc/operating_point.txt

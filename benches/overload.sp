@@ -1,0 +1,37 @@
+* atrgc13 overload: 1 mA for 2 ns at code 8
+
+.include ../cells/atrgc13.spice
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iref vdd iref 20u
+
+* PHOTODIODE
+Cpd pd 0 0.5p
+Rpd pd in 50
+Cpad in 0 100f
+Iover 0 pd pulse(0 1m 50n 200p 200p 1.8n 10u)
+
+Xdut in out iref t0 t1 t2 t3 vdd vss atrgc13
+Cload out 0 150f
+
+* CODE 8
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 {vdd}
+
+.control
+save v(out) v(in)
+tran 10p 1.05u
+meas tran rest avg v(out) from=40n to=50n
+meas tran in_peak_v max v(in) from=50n to=100n
+let out_error = abs(v(out) - rest)/rest
+let after_ns = time*1e9 - 52
+meas tran recovery_ns find after_ns when out_error=0.01 cross=last from=52n to=1.05u
+meas tran error_10ns find out_error at=62n
+let error_at_10ns_pct = error_10ns*100
+echo "error_at_10ns_pct = $&error_at_10ns_pct"
+echo "in_peak_v = $&in_peak_v"
+.endc
+.end

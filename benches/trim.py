@@ -1,0 +1,206 @@
+"""Trim bench: the search on the tester's currents, then AC, noise and pulse runs at three codes."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+STEP_CURRENT = 20e-6  # 25 uA less 5 uA
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(Exception):
+    pass
+
+
+# MEASUREMENTS
+
+def read_values(text, names):
+    """Values printed as 'name = number' by ngspice; every name must appear exactly once."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M)
+        if len(found) != 1:
+            raise BenchError(f"{name}: printed {len(found)} times")
+        if not re.fullmatch(NUMBER, found[0]):
+            raise BenchError(f"{name}: '{found[0]}' is not a number")
+        value = float(found[0])
+        if not math.isfinite(value):
+            raise BenchError(f"{name}: {value}")
+        values[name] = value
+    return values
+
+
+def decibels(ratio):
+    if not ratio > 0:
+        raise BenchError(f"no decibels of {ratio}")
+    return 20 * math.log10(ratio)
+
+
+def trim_range(ohms_down, ohms_untrimmed, ohms_up):
+    """Range up (code 15 over code 8) and down (code 8 over code 0), in dB."""
+    return decibels(ohms_up / ohms_untrimmed), decibels(ohms_untrimmed / ohms_down)
+
+
+def overshoot(rest, plateau, extreme):
+    """Overshoot of a pulse in percent of its settled step, for either sign of the step."""
+    step = plateau - rest
+    if step == 0:
+        raise BenchError("the pulse has no step")
+    beyond = (extreme - plateau) / step
+    return max(beyond, 0.0) * 100
+
+
+def peaking(midband, highest):
+    return max(decibels(highest / midband), 0.0)
+
+
+def code_from_bits(levels):
+    """Code from the four bit levels (MSB first, 0 to 1 each); a level near mid-rail is an error."""
+    code = 0
+    for level in levels:
+        if 0.2 < level < 0.8 or not -0.1 < level < 1.1:
+            raise BenchError(f"bit level {level} is not a logic level")
+        code = 2 * code + (level > 0.5)
+    return code
+
+
+# DECKS
+
+def preamble(title):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return f"""* {title}
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/atrgc13.spice
+"""
+
+
+SEARCH = """
+Vdd vdd 0 pwl(0 0 0.1u 0 0.2u {vdd})
+Vss vss 0 0
+Biref vdd iref i=20u*min(1, v(vdd)/{vdd})
+.include ROOT/benches/tester.inc
+.model search d_cosim simulation="ivlng" sim_args=["ROOT/build/trim_search_cosim.vvp"]
+
+.control
+save v(finished) v(c0) v(c1) v(c2) v(c3)
+tran 1n 20u
+meas tran finished_level find v(finished) at=19.9u
+meas tran bit3 find v(c3) at=19.9u
+meas tran bit2 find v(c2) at=19.9u
+meas tran bit1 find v(c1) at=19.9u
+meas tran bit0 find v(c0) at=19.9u
+.endc
+.end
+"""
+
+LINEAR = """
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iref vdd iref 20u
+
+* PHOTODIODE
+Cpd pd 0 0.5p
+Rpd pd in 50
+Cpad in 0 100f
+Itest 0 pd dc 5u ac 1
+Ipulse 0 pd pulse(0 20u 5n 200p 200p 20n 1u)
+
+Xdut in out iref t0 t1 t2 t3 vdd vss atrgc13
+Cload out 0 150f
+
+Vt0 t0 0 BIT0
+Vt1 t1 0 BIT1
+Vt2 t2 0 BIT2
+Vt3 t3 0 BIT3
+
+.control
+dc Itest 5u 25u 20u
+meas dc out_low find v(out) at=5u
+meas dc out_high find v(out) at=25u
+alter Itest dc=0
+ac dec 40 1e6 1e10
+let zt = mag(v(out))
+meas ac zt_midband find zt at=10e6
+let corner_level = zt_midband/sqrt(2)
+meas ac bw_hz when zt=corner_level fall=1 from=10e6
+meas ac zt_highest max zt from=10e6 to=10e9
+noise v(out) Itest dec 20 1e6 2e9
+setplot noise2
+let output_noise = onoise_total
+print output_noise
+tran 5p 30n
+meas tran rest avg v(out) from=3n to=5n
+meas tran plateau avg v(out) from=20n to=25n
+meas tran extreme min v(out) from=5n to=25n
+.endc
+.end
+"""
+
+
+def run(deck, name):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", result.stdout + result.stderr):
+        raise BenchError(f"{name}: ngspice failed, see {name}.log")
+    return result.stdout
+
+
+def search():
+    deck = preamble("atrgc13 trim search") + SEARCH.replace("ROOT", str(ROOT))
+    values = read_values(run(deck, "search"), ["finished_level", "bit3", "bit2", "bit1", "bit0"])
+    if values["finished_level"] < 0.8:
+        raise BenchError("the search did not finish")
+    return code_from_bits([values[f"bit{bit}"] for bit in (3, 2, 1, 0)])
+
+
+def linear(code):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    deck = preamble(f"atrgc13 at code {code}") + LINEAR
+    for bit in range(4):
+        deck = deck.replace(f"BIT{bit}", str(vdd if code >> bit & 1 else 0))
+    names = ["out_low", "out_high", "zt_midband", "bw_hz", "zt_highest", "output_noise", "rest", "plateau", "extreme"]
+    values = read_values(run(deck, f"code{code}"), names)
+    return {
+        "zt_ohm": values["zt_midband"],
+        "dc_ohm": (values["out_low"] - values["out_high"]) / STEP_CURRENT,
+        "bw_mhz": values["bw_hz"] / 1e6,
+        "peaking_db": peaking(values["zt_midband"], values["zt_highest"]),
+        "overshoot_pct": overshoot(values["rest"], values["plateau"], values["extreme"]),
+        "noise_na": values["output_noise"] / values["zt_midband"] * 1e9,
+    }
+
+
+def main():
+    found = search()
+    results = {code: linear(code) for code in sorted({found, 0, 8, 15})}
+    up, down = trim_range(results[0]["zt_ohm"], results[8]["zt_ohm"], results[15]["zt_ohm"])
+
+    print(f"code = {found}")
+    print(f"zt_trimmed_db = {decibels(results[found]['zt_ohm']):.4f}")
+    print(f"zt_untrimmed_db = {decibels(results[8]['zt_ohm']):.4f}")
+    print(f"range_db = {up:.4f}")
+    print(f"range_db = {down:.4f}")
+    for code in (found, 0, 15):
+        print(f"bw_mhz = {results[code]['bw_mhz']:.2f}")
+        print(f"peaking_db = {results[code]['peaking_db']:.4f}")
+        print(f"overshoot_pct = {results[code]['overshoot_pct']:.3f}")
+    print(f"noise_na = {results[found]['noise_na']:.2f}")
+    print(f"dc_step_error_db = {decibels(results[found]['dc_ohm'] / results[found]['zt_ohm']):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, OSError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
