@@ -26,30 +26,31 @@ XMnb core_mid_b core_diode vss vss sg13_lv_nmos w=15u l=1u ng=3 ; matches XMna
 XMnbc core_diode core_diode core_mid_b vss sg13_lv_nmos w=60u l=1u ng=12 ; matches XMnac
 
 * REFERENCE DROP
-* The drop below vdd is the core's delta VSG plus a share across rhigh. rhigh
-* falls and rsil rises with temperature, so the share flattens the PTAT slope.
+* The drop from vdd to node drop is the core's delta VSG plus the drop across XRdrop.
+* rhigh falls and rsil rises with temperature, so the rhigh share flattens the
+* PTAT slope of I1 R1.
 XRdrop core_top drop vss rhigh w=1u l=6.5u ; 9 kOhm, about 40% of the drop
-XMcmpref compare_gate compare_gate drop vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; 1 uA/um, low VSG for sink headroom
-XMtail1 tail_mid core_diode vss vss sg13_lv_nmos w=5u l=1u ng=1 ; one third of XMnb
-XMtail1c compare_gate core_diode tail_mid vss sg13_lv_nmos w=20u l=1u ng=4 ; self-cascode
+XMcmpref compare_gate compare_gate drop vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; 0.5 uA/um, low VSG for sink headroom
+XMload1 load_mid1 core_diode vss vss sg13_lv_nmos w=5u l=1u ng=1 ; one third of XMnb
+XMload1c compare_gate core_diode load_mid1 vss sg13_lv_nmos w=20u l=1u ng=4 ; self-cascode
 
 * REPLICA LOOP
-* XRup and XRdown together are 24 copies of R1 (rsil, 2 um wide), so the replica
-* drain sits at M1's drain level and the replica current tracks rsil.
-* XMcmp compares the tap, not the drain, so the reference drop need only be 0.2 V.
+* XRup and XRdown together equal 24 copies of R1 (rsil, 2 um wide), so the replica
+* drain sits at M1's drain level and I1 R1 follows the reference drop whatever the
+* rsil sheet resistance. XMcmp senses the tap, so a 0.2 V drop gives 0.27 V of I1 R1.
 XRup vdd replica_tap vss rsil w=2u l=1522u ; 74% of the replica load
 XRdown replica_tap replica_drain vss rsil w=2u l=537u ; rest of 24 times R1
 XMrep replica_drain vbst vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; one M1 finger, 37.5 uA
 XMcmp vbst compare_gate replica_tap vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; matches XMcmpref
-XMtail2 tail_mid2 core_diode vss vss sg13_lv_nmos w=5u l=1u ng=1 ; matches XMtail1
-XMtail2c vbst core_diode tail_mid2 vss sg13_lv_nmos w=20u l=1u ng=4 ; matches XMtail1c
-XMreturn replica_tap core_gate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ; one third of XMpa, returns XMcmp current
-XCvbst vbst vss cap_cmim w=26u l=26u ; 1 pF, loop phase margin about 70 degrees
+XMload2 load_mid2 core_diode vss vss sg13_lv_nmos w=5u l=1u ng=1 ; matches XMload1
+XMload2c vbst core_diode load_mid2 vss sg13_lv_nmos w=20u l=1u ng=4 ; matches XMload1c
+XMreturn replica_tap core_gate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ; one third of XMpa, cancels XMcmp current in XRup
+XCvbst vbst vss cap_cmim w=26u l=26u ; 1 pF, phase margin above 70 degrees
 
 * START-UP
 XMsup start psrc vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
 XMsdet start core_diode vss vss sg13_lv_nmos w=30u l=1u ng=6 ; twice the core current, beats XMsup
-XMkick core_gate start vss vss sg13_lv_nmos w=1u l=1u ng=1 ; off once the core runs
+XMkick core_gate start vss vss sg13_lv_nmos w=1u l=1u ng=1 ; small, off once the core runs
 
 * WIRE LOADS
 XCw1 mirror_mid vss cparasitic c=5f
@@ -60,9 +61,9 @@ XCw5 core_mid_a vss cparasitic c=5f
 XCw6 core_mid_b vss cparasitic c=5f
 XCw7 drop vss cparasitic c=5f
 XCw8 compare_gate vss cparasitic c=5f
-XCw9 tail_mid vss cparasitic c=5f
+XCw9 load_mid1 vss cparasitic c=5f
 XCw10 replica_tap vss cparasitic c=5f
 XCw11 replica_drain vss cparasitic c=5f
-XCw12 tail_mid2 vss cparasitic c=5f
+XCw12 load_mid2 vss cparasitic c=5f
 XCw13 start vss cparasitic c=5f
 .ends
