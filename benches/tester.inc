@@ -33,7 +33,11 @@ Vrst rst_a 0 pwl(0 0 2u 0 2.01u 1)
 Vstart start_a 0 pwl(0 0 6u 0 6.01u 1)
 
 * SEARCH IN ICARUS
-Aadc [step_high_a start_a rst_a clk_a] [step_high_d start_d rst_d clk_d] to_logic
+* The comparator bridge has no unknown band, so a step right at the threshold
+* still reads as a decision, as the tester's latch would give.
+Acompare [step_high_a] [step_high_d] to_decision
+.model to_decision adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1n fall_delay=1n)
+Aadc [start_a rst_a clk_a] [start_d rst_d clk_d] to_logic
 .model to_logic adc_bridge(in_low=0.4 in_high=0.6 rise_delay=1n fall_delay=1n)
 Asearch [step_high_d start_d rst_d clk_d] [done_d sample_d high_d c3_d c2_d c1_d c0_d] search
 Adac [done_d sample_d high_d c3_d c2_d c1_d c0_d] [finished sampled high c3 c2 c1 c0] to_analog
