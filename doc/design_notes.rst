@@ -1,0 +1,88 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built at the typical corner,
+with its cause and the fix that went into the schematics.
+
+Shared bias line closed a loop from output to input
+---------------------------------------------------
+The first chain peaked by 1 dB near 250 MHz although the input stage and the
+inter-stage were each flat on their own. The output buffer's sink and the input
+sink hung on one nsnk gate line, so the output swing reached the input sink
+through the sink gates' overlap capacitance. We filter nsnk and psrc locally
+(100 kOhm rhigh and 1 pF cap_cmim) in rgc_input and out_buffer. The chain is
+now flat to within 0.1 dB up to the 3 dB point.
+
+Input sink and node-a source dominated the noise
+------------------------------------------------
+With 0.15 mA in the input sink and the node-a source, .noise gave 332 nA rms at
+typ (1 MHz to 2 GHz), against 350 nA at slow_hot. Both are current sources
+straight at signal nodes, and their noise grows with their current at the
+gm/I that the headroom allows. We run both at 80 uA (8 units of 10 uA) with M2
+at 80 um, so M2 keeps about 1 uA/um. The trim bench gives 281 nA at typ and
+275 nA at slow_hot.
+
+Follower M3 inside the loop left M4 no headroom
+-----------------------------------------------
+M4's source-drain voltage was VSG4 - VGS3, a PMOS drop less an NMOS drop. With
+slow NMOS and fast PMOS at -40 C that leaves about 0.02 V. We dropped M3 and
+its sink. M4's drain now closes the loop through the trim array directly, with
+R4 holding d at a's level, so M4's margin is VSG4 less its own VSDSAT. The
+operating-point record (doc/operating_point.txt) shows 338 mV at typ and 379 mV
+with slow NMOS and fast PMOS. The block's ports lose nsnk.
+
+rsil trim array loaded node a with 270 fF
+-----------------------------------------
+The array needs about 55 kOhm of legs for its range. In rsil (7 aF per ohm at
+0.5 um width) that put 266 fF on node a and cut the bandwidth at code 8 from
+870 MHz to 650 MHz. We build the legs from rhigh units, which have about 200
+times less substrate capacitance per ohm. The switches now set the array's
+capacitance (86 fF on a, 157 fF on d). rhigh's wider spread (plus or minus 25%)
+and negative temperature coefficient move the untrimmed value more; the search
+found code 1 at slow_cold and code 12 at slow_hot.
+
+Damping capacitor cost bandwidth without a peak to damp
+-------------------------------------------------------
+A 30 fF cap_cmim across the fixed leg took the bandwidth at code 8 from 726 MHz
+to 613 MHz, and the loop showed no peaking at any code at typ without it. The
+damping cap is now the smallest cap_cmim (about 2 fF). Its value must be set
+again at fast_cold and code 0 once the bandwidth is closed.
+
+Trim switches at slow_cold
+--------------------------
+A 32 um NMOS in the leg-8 gate left 2.60 dB of range down at slow_cold, because
+the PMOS is off at a 0.45 V common mode and the NMOS has little overdrive. The
+NMOS is 48 um, and the PMOS a fifth of that, which keeps the switch loss (and
+so the step) nearly equal over corners.
+
+Booster bias from a plain replica
+---------------------------------
+A diode-connected replica finger carries 29% less current than M1, whose drain
+sits 0.4 V higher, and a pure delta-VGS-over-rsil current let I1 R1 fall to
+0.71 of typ at slow_cold. The bias block's replica has an rsil load of 24 times
+R1, a loop that holds its tap at a reference drop, and an rhigh share in that
+drop which flattens its temperature slope. I1 R1 stays within 0.255 V to 0.302 V
+over the four corners.
+
+NMOS output conductance in the mirrors
+--------------------------------------
+A 5 um by 1 um NMOS unit gains about 50% of its current per volt of drain
+voltage. The bias block cascodes its psrc mirror. The sink units in
+rgc_input and out_buffer stay plain, so a sink unit at 0.6 V carries about
+11.4 uA against the source unit's 10 uA. The difference flows through the trim
+array and moves d about 10 mV from a at typ.
+
+Comparator bridge gave an unknown code
+--------------------------------------
+In one mismatch sample the tester's step fell within 40 uV of the threshold,
+the adc_bridge read its mid-band level as unknown, and the code register took
+an unknown bit. The comparator's bridge now has no unknown band, as the
+tester's latch always decides.
+
+Icarus and ngspice traps in the search logic
+--------------------------------------------
+- ngspice stalls, with no error, when d_cosim cannot load its image, so the
+  make targets depend on the image.
+- Icarus 13 returned 1 from $isunknown on a concatenation of known values in
+  the unit test. The outputs are gathered on one wire first.
+- A ">" in an ngspice let line is read as an output redirect. The deck uses gt.
