@@ -13,7 +13,7 @@ Xdut iref vbst nsnk psrc block_vdd vss bias
 * BOOSTER LOAD, AS IN RGC_INPUT
 * Cc's far end is the input node, which sits at a fixed level, so it goes to vss here.
 Vi1 vdd r1_top 0
-XR1 r1_top d1 vss rsil w=2u l=85u
+XR1 r1_top d1 vss rsil w=2u l=104u
 XM1 d1 g1 vss vss sg13_lv_nmos w=96u l=0.13u ng=24
 XRb g1 vbst vss rhigh w=0.5u l=28u
 XCc g1 vss cap_cmim w=44u l=44u

@@ -35,11 +35,12 @@ XMload1 load_mid1 core_diode vss vss sg13_lv_nmos w=5u l=1u ng=1 ; one third of 
 XMload1c compare_gate core_diode load_mid1 vss sg13_lv_nmos w=20u l=1u ng=4 ; self-cascode
 
 * REPLICA LOOP
-* XRup and XRdown together equal 24 copies of R1 (rsil, 2 um wide), so the replica
-* drain sits at M1's drain level and I1 R1 follows the reference drop whatever the
-* rsil sheet resistance. XMcmp senses the tap, so a 0.2 V drop gives 0.27 V of I1 R1.
+* XRup and XRdown together equal 24 strips of 2 um by 85 um rsil, and R1 is 1.22
+* such strips, so I1 R1 is 1.22 times the replica's drop and follows the reference
+* drop whatever the rsil sheet resistance. XMcmp senses the tap, so a 0.2 V drop
+* gives 0.27 V across the replica and 0.33 V of I1 R1.
 XRup vdd replica_tap vss rsil w=2u l=1522u ; 74% of the replica load
-XRdown replica_tap replica_drain vss rsil w=2u l=537u ; rest of 24 times R1
+XRdown replica_tap replica_drain vss rsil w=2u l=537u ; rest of 24 strips
 XMrep replica_drain vbst vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; one M1 finger, 37.5 uA
 XMcmp vbst compare_gate replica_tap vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; matches XMcmpref
 XMload2 load_mid2 core_diode vss vss sg13_lv_nmos w=5u l=1u ng=1 ; matches XMload1

@@ -18,9 +18,11 @@ Input sink and node-a source dominated the noise
 With 0.15 mA in the input sink and the node-a source, .noise gave 332 nA rms at
 typ (1 MHz to 2 GHz), against 350 nA at slow_hot. Both are current sources
 straight at signal nodes, and their noise grows with their current at the
-gm/I that the headroom allows. We run both at 80 uA (8 units of 10 uA) with M2
-at 80 um, so M2 keeps about 1 uA/um. The trim bench gives 281 nA at typ and
-275 nA at slow_hot.
+gm/I that the headroom allows. We ran both at 80 uA (8 units of 10 uA) with M2
+at 80 um, so M2 keeps about 1 uA/um, and the trim bench gave 281 nA at typ and
+275 nA at slow_hot. The third bandwidth attempt (runs/bandwidth.rst) raised them
+to 100 uA and moved gain behind the array, and the trim bench now gives 331 nA
+at typ and 323 nA at slow_hot.
 
 Follower M3 inside the loop left M4 no headroom
 -----------------------------------------------
@@ -28,7 +30,7 @@ M4's source-drain voltage was VSG4 - VGS3, a PMOS drop less an NMOS drop. With
 slow NMOS and fast PMOS at -40 C that leaves about 0.02 V. We dropped M3 and
 its sink. M4's drain now closes the loop through the trim array directly, with
 R4 holding d at a's level, so M4's margin is VSG4 less its own VSDSAT. The
-operating-point record (doc/operating_point.txt) shows 338 mV at typ and 379 mV
+operating-point record (doc/operating_point.txt) shows 353 mV at typ and 395 mV
 with slow NMOS and fast PMOS. The block's ports lose nsnk.
 
 rsil trim array loaded node a with 270 fF
@@ -37,9 +39,9 @@ The array needs about 55 kOhm of legs for its range. In rsil (7 aF per ohm at
 0.5 um width) that put 266 fF on node a and cut the bandwidth at code 8 from
 870 MHz to 650 MHz. We build the legs from rhigh units, which have about 200
 times less substrate capacitance per ohm. The switches now set the array's
-capacitance (86 fF on a, 157 fF on d). rhigh's wider spread (plus or minus 25%)
+capacitance (about 70 fF on a and 100 fF on d once the gates were halved). rhigh's wider spread (plus or minus 25%)
 and negative temperature coefficient move the untrimmed value more; the search
-found code 1 at slow_cold and code 12 at slow_hot.
+found code 1 at slow_cold and code 11 at slow_hot.
 
 Damping capacitor cost bandwidth without a peak to damp
 -------------------------------------------------------
@@ -86,3 +88,19 @@ Icarus and ngspice traps in the search logic
 - Icarus 13 returned 1 from $isunknown on a concatenation of known values in
   the unit test. The outputs are gathered on one wire first.
 - A ">" in an ngspice let line is read as an output redirect. The deck uses gt.
+
+Bandwidth misses at code 15 and at the slow corners
+---------------------------------------------------
+The input pole, the inter-stage loop and the later stages sit within a factor
+of two of each other, so the bandwidth at code 15 misses 700 MHz at typ, and
+every code above about 8 misses at slow_hot and slow_cold. Three attempts are
+recorded in runs/bandwidth.rst. The row stays open.
+
+Replica no longer a whole copy of R1
+------------------------------------
+The third bandwidth attempt raised R1 from 300 Ohm to 365 Ohm for more booster
+gain, while the bias block's replica load stayed at 24 strips of the old R1.
+I1 R1 is then 1.22 times the replica's drop (0.32 V at typ) and still follows
+the reference drop over the rsil sheet corners, but M1's drain sits 60 mV lower
+than the replica's drain, so channel-length modulation no longer cancels
+exactly (877 uA against 904 uA at typ).

@@ -49,7 +49,10 @@ at the slow corners. Noise rose with each attempt (331 nA at typ and 323 nA at
 slow_hot after attempt 3, against 350 nA), so the remaining gap cannot be
 bought with more input-stage current.
 
-Before attempt 3 the trim bench showed the following. At slow_hot and code 13 the
-inter-stage output alone reaches only 681 MHz, and the later stages take 10%
-more. M4's current is set by R4 (rsil) and the level of a, so at slow_hot it
-falls to about 0.3 mA, and the inter-stage's loop gain falls with it.
+Between attempts 2 and 3 we ran AC on the whole macro at slow_hot and code 13
+in scratch decks outside the project. The inter-stage output alone reached only
+681 MHz there, and the later stages took 10% more. More current in M4 (0.75 mA
+at 150 um) changed the bandwidth by under 3%, a second sink under R4 by under
+3%, a larger R1 (gm1 R1) by 4% to 6%, and a 70 um M4 by 1%. The three poles
+(input, inter-stage, later stages) sit within a factor of two of each other,
+so no single change closes the row.
