@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/Makefile.inc
 
-.PHONY: all main test test-own signoff op-record
+.PHONY: all main test test-own signoff op-record plots
 
 all: main
 
@@ -21,3 +21,7 @@ signoff: cosim
 # Level table and saturation margins, recorded in doc/operating_point.txt.
 op-record:
 	python3 benches/record_op.py > doc/operating_point.txt
+
+# Datasheet curves (doc/*.png); needs matplotlib.
+plots:
+	python3 benches/plot_datasheet.py
