@@ -1,0 +1,75 @@
+# atrgc13
+
+atrgc13 is a hard-macro optical front end for a pulsed time-of-flight receiver on IHP SG13G2. A regulated-cascode input takes the photodiode current at low impedance, a shunt-feedback inter-stage sets the transimpedance through a 4-bit trim array, and two common-source stages and a source follower drive the pulse into a 150 fF comparator input. It holds 68 dBohm after production trim from 1.08 V to 1.32 V and -40 C to 125 C. The production trim forces two DC test currents, reads the output step and picks the code with a successive-approximation search written in SystemVerilog, which runs against the transistors in ngspice through d_cosim.
+
+This is the first cut at the typical corner: every block is transistors, the search runs in the loop, and every transistor row of the specification has its bench. Nothing is drawn yet.
+
+## Block diagram
+
+```
+                 iref (20 uA)
+                     |
+                   bias ---- vbst, nsnk, psrc
+                     |
+ photodiode -- in -> rgc_input --a--> interstage --d--> cs1 --x--> cs2 --y--> out_buffer --> out (150 fF)
+                                        |     ^
+                                        a     d
+                                      trim_array <-- t[3:0] <-- trim_search (SystemVerilog)
+```
+
+| Block | Ports | Contents |
+|---|---|---|
+| atrgc13 | in out iref t0 t1 t2 t3 vdd vss | top level, instances only |
+| rgc_input | in a vbst nsnk psrc vdd vss | M2 common gate, booster M1 with R1 (rsil), Cc (cap_cmim) and Rb (rhigh), input sink and node-a source of 10 units each with local bias filters, PMOS clamp on in |
+| interstage | a d vdd vss | M4 PMOS common source with R4 (rsil); the trim array closes the loop from d to a |
+| trim_array | a d t0 t1 t2 t3 vdd vss | fixed rhigh leg and legs of 1, 2, 4 and 8 units of conductance, a transmission gate at the d end of each, damping cap_cmim across the fixed leg |
+| cs1 | d x vdd vss | PMOS common source at M4's density, NMOS diode load |
+| cs2 | x y vdd vss | NMOS common source with rsil degeneration and rsil load |
+| out_buffer | y out nsnk vdd vss | NMOS follower with a sink of 25 units |
+| bias | iref vbst nsnk psrc vdd vss | mirrors from the 20 uA reference, replica of M1 with an rsil copy of R1 that sets vbst, start-up |
+| trim_search | clk rst_n start step_high force_hi sample code[3:0] done | search and code register, reset to code 8 |
+
+The plan placed a follower (M3) inside the inter-stage loop. It was dropped, because M4's headroom then rested on NMOS and PMOS thresholds tracking; doc/design_notes.rst gives the case. The trim array is built from rhigh rather than rsil for its lower capacitance.
+
+## Results
+
+Schematic with estimated wire loads, from `signoff sim signoff/atrgc13.toml BENCH --corner C` runs on 2026-12-22 at the state of this commit (single runs, no mismatch sample). The sign-off table of a whole run is in build/signoff/atrgc13/spec/table.md after `make test`.
+
+| Row | Limit | Value | Corner | View | Run |
+|---|---|---|---|---|---|
+| pulse_typical | 44.8 to 56.3 mV | 50.32 mV | typ | schematic | sim main typ |
+| pulse | 44.8 to 56.3 mV | 48.36 mV (worst) | slow_hot | schematic | sim main, four corners |
+| startup | 10 us or less | 4.77 us (worst) | slow_cold | schematic | sim main, four corners |
+| power | 9.6 mW or less | 3.48 mW | typ | schematic | sim main typ |
+| zt_trimmed | 67 to 69 dBohm | 67.63 to 67.94 dBohm | four corners | schematic | sim trim, four corners |
+| trim_range | 2.4 dB or more | 2.95 dB (worst) | fast_cold | schematic | sim trim, four corners |
+| zt_untrimmed_spread | reported | 66.27 to 70.45 dBohm | four corners | schematic | sim trim, four corners |
+| bandwidth | 700 MHz or more | 556 MHz (worst), **not met** | slow_cold | schematic | sim trim, four corners |
+| peaking | 1.0 dB or less | 0.002 dB (worst) | slow_cold | schematic | sim trim, four corners |
+| overshoot | 15% or less | 4.2% (worst) | slow_cold | schematic | sim trim, four corners |
+| noise | 350 nA or less | 323 nA | slow_hot | schematic | sim trim slow_hot |
+| noise_stretch | 250 nA or less | 323 nA, **not met** (stretch) | slow_hot | schematic | sim trim slow_hot |
+| overload_recovery | 10 ns or less | 6.3 ns (worst) | slow_cold | schematic | sim overload, four corners |
+| m4_headroom (own) | 50 mV or more | 353 mV (least) | typ | schematic | make op-record |
+| m2_headroom (own) | 50 mV or more | 80 mV (least) | fast_n_slow_p_cold | schematic | make op-record |
+
+The model, the logic bench, the flow and the layout are not built yet, so their rows are open. signoff/pending lists every open item with its reason, and runs/bandwidth.rst records the bandwidth attempts. doc/operating_point.txt holds the level table.
+
+## Use
+
+```
+make          # the main bench (power-up, trim search, 20 uA pulses) at typ
+make test     # own tests, then signoff run on each configuration in signoff/
+```
+
+`make op-record` rewrites doc/operating_point.txt and `make plots` the curves in doc/ (it needs matplotlib).
+
+The project needs the sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off; today the runs end in SIGNOFF OPEN, because the items in signoff/pending are open. It also needs ngspice 45 with d_cosim and Icarus Verilog 13, and the IHP SG13G2 kit under `PDK_ROOT`.
+
+## Files
+
+- cells/: one subcircuit a file, with the reason for each size beside the device
+- rtl/: trim_search and its d_cosim wrapper
+- benches/: main, trim, overload, op and bias benches, the tester shared by main and trim, and the trim array's own deck
+- tests/: unit tests of the trim bench's measurements, the Icarus unit test and co-simulation deck of the search, and the planted fault
+- doc/: design review, design notes, operating point and curves
