@@ -20,7 +20,7 @@ typ (1 MHz to 2 GHz), against 350 nA at slow_hot. Both are current sources
 straight at signal nodes, and their noise grows with their current at the
 gm/I that the headroom allows. We ran both at 80 uA (8 units of 10 uA) with M2
 at 80 um, so M2 keeps about 1 uA/um, and the trim bench gave 281 nA at typ and
-275 nA at slow_hot. The third bandwidth attempt (runs/bandwidth.rst) raised them
+275 nA at slow_hot. The third bandwidth attempt raised them
 to 100 uA and moved gain behind the array, and the trim bench now gives 331 nA
 at typ and 323 nA at slow_hot.
 
@@ -30,7 +30,7 @@ M4's source-drain voltage was VSG4 - VGS3, a PMOS drop less an NMOS drop. With
 slow NMOS and fast PMOS at -40 C that leaves about 0.02 V. We dropped M3 and
 its sink. M4's drain now closes the loop through the trim array directly, with
 R4 holding d at a's level, so M4's margin is VSG4 less its own VSDSAT. The
-operating-point record (doc/operating_point.txt) shows 353 mV at typ and 395 mV
+operating-point record shows 353 mV at typ and 395 mV
 with slow NMOS and fast PMOS. The block's ports lose nsnk.
 
 rsil trim array loaded node a with 270 fF
@@ -94,7 +94,7 @@ Bandwidth misses at code 15 and at the slow corners
 The input pole, the inter-stage loop and the later stages sit within a factor
 of two of each other, so the bandwidth at code 15 misses 700 MHz at typ, and
 every code above about 8 misses at slow_hot and slow_cold. Three attempts are
-recorded in runs/bandwidth.rst. The row stays open.
+recorded in "Bandwidth attempts" under runs/. The row stays open.
 
 Replica no longer a whole copy of R1
 ------------------------------------
@@ -104,3 +104,12 @@ I1 R1 is then 1.22 times the replica's drop (0.32 V at typ) and still follows
 the reference drop over the rsil sheet corners, but M1's drain sits 60 mV lower
 than the replica's drain, so channel-length modulation no longer cancels
 exactly (877 uA against 904 uA at typ).
+
+Planted fault absorbed by the trim
+----------------------------------
+The first planted fault returned Rb to vss. With M1 off, M2's gate sits at vdd
+and the input impedance rises to about 1/gm2, but the search still found
+code 8 and the pulse stayed at 48.4 mV, so pulse_typical held. The trim hides
+any slip that only moves the gain. That patch is kept with the faults not
+caught, and the planted fault now returns Rb to vdd, which drives M1 fully on,
+pulls M2's gate down and leaves no pulse.

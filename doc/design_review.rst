@@ -28,8 +28,8 @@ it. A later reading of the plan added the case at the end of the table.
      - blocks pulse, transimpedance and bandwidth at slow_cold
      - Replica bias of M1 with a copy of R1, M2 at about 1 uA/um, M4 at about
        5 uA/um, buffer at 0.25 mA.
-     - op bench, recorded at typ, slow_cold and the skewed corners in
-       doc/operating_point.txt
+     - op bench, recorded at typ, slow_cold and the skewed corners in the
+       operating-point record
    * - 3
      - Inter-stage too slow and peaky across codes.
      - blocks bandwidth and peaking
@@ -65,12 +65,13 @@ it. A later reading of the plan added the case at the end of the table.
      - The CPU budget left out the planted faults.
      - minor
      - Faults aim at rows of short benches.
-     - the planted fault rb_to_vss reruns pulse_typical only
+     - the planted fault rb_to_vdd reruns pulse_typical only
    * - 9
      - M4's VSD is VSG4 - VGS3, which collapses with slow NMOS and fast PMOS at
        -40 C (about 0.04 V), and no CI corner skews the two.
      - blocks gain and bandwidth on skewed parts
      - M3 removed; M4's drain closes the loop through the array, so its margin
        no longer rests on NMOS and PMOS tracking.
-     - rows m4_headroom and m2_headroom of signoff/atrgc13_skew.toml (op bench at
-       typ and both skewed corners at -40 C)
+     - rows m4_headroom and m2_headroom of the project's own configuration
+       atrgc13_own (op bench at the four corners and both skewed corners at
+       -40 C)

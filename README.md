@@ -29,7 +29,7 @@ This is the first cut at the typical corner: every block is transistors, the sea
 | bias | iref vbst nsnk psrc vdd vss | mirrors from the 20 uA reference, replica of M1 with an rsil copy of R1 that sets vbst, start-up |
 | trim_search | clk rst_n start step_high force_hi sample code[3:0] done | search and code register, reset to code 8 |
 
-The plan placed a follower (M3) inside the inter-stage loop. It was dropped, because M4's headroom then rested on NMOS and PMOS thresholds tracking; doc/design_notes.rst gives the case. The trim array is built from rhigh rather than rsil for its lower capacitance.
+The plan placed a follower (M3) inside the inter-stage loop. It was dropped, because M4's headroom then rested on NMOS and PMOS thresholds tracking (design notes, "Follower M3 inside the loop left M4 no headroom"). The trim array is built from rhigh rather than rsil for its lower capacitance.
 
 ## Results
 
@@ -53,7 +53,7 @@ Schematic with estimated wire loads, from `signoff sim signoff/atrgc13.toml BENC
 | m4_headroom (own) | 50 mV or more | 353 mV (least) | typ | schematic | make op-record |
 | m2_headroom (own) | 50 mV or more | 80 mV (least) | fast_n_slow_p_cold | schematic | make op-record |
 
-The model, the logic bench, the flow and the layout are not built yet, so their rows are open. signoff/pending lists every open item with its reason, and runs/bandwidth.rst records the bandwidth attempts. doc/operating_point.txt holds the level table.
+The model, the logic bench, the flow and the layout are not built yet, so their rows are open. signoff/pending lists every open item with its reason, the record "Bandwidth attempts" in runs/ gives the three attempts on the bandwidth row, and the operating-point record in doc/ holds the level table.
 
 ## Use
 
@@ -62,7 +62,7 @@ make          # the main bench (power-up, trim search, 20 uA pulses) at typ
 make test     # own tests, then signoff run on each configuration in signoff/
 ```
 
-`make op-record` rewrites doc/operating_point.txt and `make plots` the curves in doc/ (it needs matplotlib).
+`make op-record` rewrites the operating-point record and `make plots` the curves in doc/ (it needs matplotlib).
 
 The project needs the sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off; today the runs end in SIGNOFF OPEN, because the items in signoff/pending are open. It also needs ngspice 45 with d_cosim and Icarus Verilog 13, and the IHP SG13G2 kit under `PDK_ROOT`.
 
