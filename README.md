@@ -33,25 +33,29 @@ The plan placed a follower (M3) inside the inter-stage loop. It was dropped, bec
 
 ## Results
 
-Schematic with estimated wire loads, from `signoff sim signoff/atrgc13.toml BENCH --corner C` runs on 2026-12-22 at the state of this commit (single runs, no mismatch sample). The sign-off table of a whole run is in build/signoff/atrgc13/spec/table.md after `make test`.
+Schematic with estimated wire loads, from the CI run of 2026-12-22 in a clean clone (`.ci/run`, exit 0; atrgc13 ends in SIGNOFF OPEN, atrgc13_own in SIGNOFF PASS). Each value is the worst over the corners that the row names, and the mismatch rows take 8 fixed seeds.
 
 | Row | Limit | Value | Corner | View | Run |
 |---|---|---|---|---|---|
-| pulse_typical | 44.8 to 56.3 mV | 50.32 mV | typ | schematic | sim main typ |
-| pulse | 44.8 to 56.3 mV | 48.36 mV (worst) | slow_hot | schematic | sim main, four corners |
-| startup | 10 us or less | 4.77 us (worst) | slow_cold | schematic | sim main, four corners |
-| power | 9.6 mW or less | 3.48 mW | typ | schematic | sim main typ |
-| zt_trimmed | 67 to 69 dBohm | 67.63 to 67.94 dBohm | four corners | schematic | sim trim, four corners |
-| trim_range | 2.4 dB or more | 2.95 dB (worst) | fast_cold | schematic | sim trim, four corners |
-| zt_untrimmed_spread | reported | 66.27 to 70.45 dBohm | four corners | schematic | sim trim, four corners |
-| bandwidth | 700 MHz or more | 556 MHz (worst), **not met** | slow_cold | schematic | sim trim, four corners |
-| peaking | 1.0 dB or less | 0.002 dB (worst) | slow_cold | schematic | sim trim, four corners |
-| overshoot | 15% or less | 4.2% (worst) | slow_cold | schematic | sim trim, four corners |
-| noise | 350 nA or less | 323 nA | slow_hot | schematic | sim trim slow_hot |
-| noise_stretch | 250 nA or less | 323 nA, **not met** (stretch) | slow_hot | schematic | sim trim slow_hot |
-| overload_recovery | 10 ns or less | 6.3 ns (worst) | slow_cold | schematic | sim overload, four corners |
-| m4_headroom (own) | 50 mV or more | 353 mV (least) | typ | schematic | make op-record |
-| m2_headroom (own) | 50 mV or more | 80 mV (least) | fast_n_slow_p_cold | schematic | make op-record |
+| pulse_typical | 44.8 to 56.3 mV | 50.32 mV | typ | schematic | CI, atrgc13 |
+| pulse | 44.8 to 56.3 mV | 48.36 mV | slow_hot | schematic | CI, atrgc13 |
+| startup | 10 us or less | 4.77 us | slow_cold | schematic | CI, atrgc13 |
+| power | 9.6 mW or less | 3.48 mW | typ | schematic | CI, atrgc13 |
+| zt_trimmed | 67 to 69 dBohm | 67.63 dBohm | slow_hot | schematic | CI, atrgc13 |
+| zt_trimmed_mismatch | 67 to 69 dBohm | 67.60 dBohm | typ, sample 7 | schematic | CI, atrgc13 |
+| trim_range | 2.4 dB or more | 2.95 dB | fast_cold | schematic | CI, atrgc13 |
+| zt_untrimmed_spread | reported | 68.03 dBohm (3 sigma), 66.27 to 70.45 over corners | typ | schematic | CI, atrgc13 |
+| bandwidth | 700 MHz or more | 556 MHz, **not met** | slow_cold, code 15 | schematic | CI, atrgc13 |
+| peaking | 1.0 dB or less | 0.002 dB | slow_cold | schematic | CI, atrgc13 |
+| overshoot | 15% or less | 4.2% | slow_cold | schematic | CI, atrgc13 |
+| noise | 350 nA or less | 323 nA | slow_hot | schematic | CI, atrgc13 |
+| noise_stretch | 250 nA or less | 323 nA, **not met** (stretch) | slow_hot | schematic | CI, atrgc13 |
+| overload_recovery | 10 ns or less (stretch) | 6.3 ns | slow_cold | schematic | CI, atrgc13 |
+| m4_headroom (own) | 50 mV or more | 315 mV | slow_hot | schematic | CI, atrgc13_own |
+| m2_headroom (own) | 50 mV or more | 75 mV | slow_hot | schematic | CI, atrgc13_own |
+| bias_startup (own) | 2 us or less | 1.16 us | slow_hot | schematic | CI, atrgc13_own |
+
+The bandwidth at the found code misses at slow_hot (665 MHz at code 11), and code 15 misses at typ (690 MHz), slow_hot (586 MHz) and slow_cold (556 MHz).
 
 The model, the logic bench, the flow and the layout are not built yet, so their rows are open. signoff/pending lists every open item with its reason, the record "Bandwidth attempts" in runs/ gives the three attempts on the bandwidth row, and the operating-point record in doc/ holds the level table.
 
