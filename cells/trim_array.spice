@@ -11,10 +11,10 @@ Xfixed_2 fixed_1 fixed_2 vss rhigh w=2.1u l=0.98u ; unit
 Xfixed_3 fixed_2 d vss rhigh w=2.1u l=0.98u ; unit
 Xdamp a d cap_cmim w=1.2u l=1.2u ; about 2 fF, bottom plate on the driven node
 
-* A set bit turns its leg off. The gates are as small as the range allows
-* (2.67 dB down at fast_cold, 2.69 dB at slow_cold), because their drains load
-* d. The PMOS is only a fifth of the NMOS width, which keeps the switch loss,
-* and the step with it, nearly equal from slow_cold to fast_cold.
+* A set bit turns its leg off. The gates are as small as the range allows,
+* because their drains load d. With slow NMOS and fast PMOS at -40 C the common
+* mode sits high and the NMOS has almost no drive, so the PMOS is two thirds of
+* the NMOS width, which keeps 2.48 dB down there.
 
 * LEG 8
 Xleg8_1 a leg8_1 vss rhigh w=2.1u l=0.98u ; unit
@@ -23,7 +23,7 @@ Xleg8_3 leg8_2 leg8_3 vss rhigh w=2.1u l=0.98u ; unit
 Xleg8_4 leg8_3 leg8_4 vss rhigh w=2.1u l=0.98u ; unit
 Xleg8_5 leg8_4 leg8_mid vss rhigh w=2.1u l=0.98u ; unit
 Xswitch8_n d enable8 leg8_mid vss sg13_lv_nmos w=24u l=0.13u ng=8 ; sized at slow_cold
-Xswitch8_p d t3 leg8_mid vdd sg13_lv_pmos w=5.2u l=0.13u ng=4 ; sized at fast_cold
+Xswitch8_p d t3 leg8_mid vdd sg13_lv_pmos w=15.6u l=0.13u ng=12 ; sized for slow NMOS, fast PMOS
 Xinvert8_n enable8 t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static
 Xinvert8_p enable8 t3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; static
 
@@ -39,7 +39,7 @@ Xleg4_8 leg4_7 leg4_8 vss rhigh w=2.1u l=0.98u ; unit
 Xleg4_9 leg4_8 leg4_9 vss rhigh w=2.1u l=0.98u ; unit
 Xleg4_10 leg4_9 leg4_mid vss rhigh w=2.1u l=0.98u ; unit
 Xswitch4_n d enable4 leg4_mid vss sg13_lv_nmos w=12u l=0.13u ng=4 ; sized at slow_cold
-Xswitch4_p d t2 leg4_mid vdd sg13_lv_pmos w=2.6u l=0.13u ng=2 ; sized at fast_cold
+Xswitch4_p d t2 leg4_mid vdd sg13_lv_pmos w=7.8u l=0.13u ng=6 ; sized for slow NMOS, fast PMOS
 Xinvert4_n enable4 t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static
 Xinvert4_p enable4 t2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; static
 
@@ -65,7 +65,7 @@ Xleg2_18 leg2_17 leg2_18 vss rhigh w=2.1u l=0.98u ; unit
 Xleg2_19 leg2_18 leg2_19 vss rhigh w=2.1u l=0.98u ; unit
 Xleg2_20 leg2_19 leg2_mid vss rhigh w=2.1u l=0.98u ; unit
 Xswitch2_n d enable2 leg2_mid vss sg13_lv_nmos w=6u l=0.13u ng=2 ; sized at slow_cold
-Xswitch2_p d t1 leg2_mid vdd sg13_lv_pmos w=1.3u l=0.13u ng=1 ; sized at fast_cold
+Xswitch2_p d t1 leg2_mid vdd sg13_lv_pmos w=3.9u l=0.13u ng=3 ; sized for slow NMOS, fast PMOS
 Xinvert2_n enable2 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static
 Xinvert2_p enable2 t1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; static
 
@@ -111,7 +111,7 @@ Xleg1_38 leg1_37 leg1_38 vss rhigh w=2.1u l=0.98u ; unit
 Xleg1_39 leg1_38 leg1_39 vss rhigh w=2.1u l=0.98u ; unit
 Xleg1_40 leg1_39 leg1_mid vss rhigh w=2.1u l=0.98u ; unit
 Xswitch1_n d enable1 leg1_mid vss sg13_lv_nmos w=3u l=0.13u ng=1 ; sized at slow_cold
-Xswitch1_p d t0 leg1_mid vdd sg13_lv_pmos w=0.65u l=0.13u ng=1 ; sized at fast_cold
+Xswitch1_p d t0 leg1_mid vdd sg13_lv_pmos w=1.95u l=0.13u ng=3 ; sized for slow NMOS, fast PMOS
 Xinvert1_n enable1 t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static
 Xinvert1_p enable1 t0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; static
 

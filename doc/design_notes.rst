@@ -113,3 +113,13 @@ code 8 and the pulse stayed at 48.4 mV, so pulse_typical held. The trim hides
 any slip that only moves the gain. That patch is kept with the faults not
 caught, and the planted fault now returns Rb to vdd, which drives M1 fully on,
 pulls M2's gate down and leaves no pulse.
+
+Trim range with slow NMOS and fast PMOS
+---------------------------------------
+Running the array's own bench at the skewed corners gave only 2.18 dB down
+and 2.48 dB up at slow NMOS and fast PMOS, -40 C. The fast PMOS lifts the common
+mode of a and d, where the slow NMOS gates have almost no overdrive and the
+PMOS gates were a fifth of the NMOS width. The PMOS gates are now two thirds
+of the NMOS width, which gives 2.48 dB down there, at the cost of 25 fF on d
+and about 2% of bandwidth at code 15. The rows array_range_up and
+array_range_down of atrgc13_own hold it at all six corners.
