@@ -43,6 +43,10 @@ every corner. Each attempt below was run with the trim bench
      - 556 MHz
      - 800 MHz
 
+After attempt 3 the PMOS trim gates were widened for the skewed corners,
+which cost about 2% (CI run of 2026-12-22: 678 MHz at typ, 574 MHz at
+slow_hot, 545 MHz at slow_cold, 788 MHz at fast_cold, each at code 15).
+
 Code 15 is the worst code at every corner. After attempt 3 the found code
 and code 0 hold 700 MHz at typ and fast_cold, and the trimmed code misses only
 at the slow corners. Noise rose with each attempt (331 nA at typ and 323 nA at

@@ -37,25 +37,27 @@ Schematic with estimated wire loads, from the CI run of 2026-12-22 in a clean cl
 
 | Row | Limit | Value | Corner | View | Run |
 |---|---|---|---|---|---|
-| pulse_typical | 44.8 to 56.3 mV | 50.32 mV | typ | schematic | CI, atrgc13 |
-| pulse | 44.8 to 56.3 mV | 48.36 mV | slow_hot | schematic | CI, atrgc13 |
+| pulse_typical | 44.8 to 56.3 mV | 49.53 mV | typ | schematic | CI, atrgc13 |
+| pulse | 44.8 to 56.3 mV | 47.83 mV | slow_hot | schematic | CI, atrgc13 |
 | startup | 10 us or less | 4.77 us | slow_cold | schematic | CI, atrgc13 |
 | power | 9.6 mW or less | 3.48 mW | typ | schematic | CI, atrgc13 |
-| zt_trimmed | 67 to 69 dBohm | 67.63 dBohm | slow_hot | schematic | CI, atrgc13 |
-| zt_trimmed_mismatch | 67 to 69 dBohm | 67.60 dBohm | typ, sample 7 | schematic | CI, atrgc13 |
-| trim_range | 2.4 dB or more | 2.95 dB | fast_cold | schematic | CI, atrgc13 |
-| zt_untrimmed_spread | reported | 68.03 dBohm (3 sigma), 66.27 to 70.45 over corners | typ | schematic | CI, atrgc13 |
-| bandwidth | 700 MHz or more | 556 MHz, **not met** | slow_cold, code 15 | schematic | CI, atrgc13 |
-| peaking | 1.0 dB or less | 0.002 dB | slow_cold | schematic | CI, atrgc13 |
-| overshoot | 15% or less | 4.2% | slow_cold | schematic | CI, atrgc13 |
-| noise | 350 nA or less | 323 nA | slow_hot | schematic | CI, atrgc13 |
-| noise_stretch | 250 nA or less | 323 nA, **not met** (stretch) | slow_hot | schematic | CI, atrgc13 |
+| zt_trimmed | 67 to 69 dBohm | 67.48 dBohm | slow_hot | schematic | CI, atrgc13 |
+| zt_trimmed_mismatch | 67 to 69 dBohm | 67.49 dBohm | typ, sample 6 | schematic | CI, atrgc13 |
+| trim_range | 2.4 dB or more | 3.04 dB | fast_cold | schematic | CI, atrgc13 |
+| zt_untrimmed_spread | reported | 67.81 to 68.57 dBohm (mean less and plus 3 sigma), 66.03 to 70.45 over corners | typ | schematic | CI, atrgc13 |
+| bandwidth | 700 MHz or more | 545 MHz, **not met** | slow_cold, code 15 | schematic | CI, atrgc13 |
+| peaking | 1.0 dB or less | 0.009 dB | slow_cold | schematic | CI, atrgc13 |
+| overshoot | 15% or less | 4.6% | slow_cold | schematic | CI, atrgc13 |
+| noise | 350 nA or less | 324 nA | slow_hot | schematic | CI, atrgc13 |
+| noise_stretch | 250 nA or less | 324 nA, **not met** (stretch) | slow_hot | schematic | CI, atrgc13 |
 | overload_recovery | 10 ns or less (stretch) | 6.3 ns | slow_cold | schematic | CI, atrgc13 |
 | m4_headroom (own) | 50 mV or more | 315 mV | slow_hot | schematic | CI, atrgc13_own |
 | m2_headroom (own) | 50 mV or more | 75 mV | slow_hot | schematic | CI, atrgc13_own |
 | bias_startup (own) | 2 us or less | 1.16 us | slow_hot | schematic | CI, atrgc13_own |
+| array_range_up, array_range_down (own) | 2.4 dB or more | 2.96 dB, 2.48 dB | slow_n_fast_p_cold | schematic | CI, atrgc13_own |
+| array_step (own) | 0.6 dB or less | 0.595 dB | fast_cold | schematic | CI, atrgc13_own |
 
-The bandwidth at the found code misses at slow_hot (665 MHz at code 11), and code 15 misses at typ (690 MHz), slow_hot (586 MHz) and slow_cold (556 MHz).
+The bandwidth at the found code misses at slow_hot (657 MHz at code 11), and code 15 misses at typ (678 MHz), slow_hot (574 MHz) and slow_cold (545 MHz). The own rows run at the four corners and at slow NMOS with fast PMOS and the reverse, both at 1.08 V and -40 C.
 
 The model, the logic bench, the flow and the layout are not built yet, so their rows are open. signoff/pending lists every open item with its reason, the record "Bandwidth attempts" in runs/ gives the three attempts on the bandwidth row, and the operating-point record in doc/ holds the level table.
 
