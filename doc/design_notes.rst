@@ -39,7 +39,7 @@ The array needs about 55 kOhm of legs for its range. In rsil (7 aF per ohm at
 0.5 um width) that put 266 fF on node a and cut the bandwidth at code 8 from
 870 MHz to 650 MHz. We build the legs from rhigh units, which have about 200
 times less substrate capacitance per ohm. The switches now set the array's
-capacitance (about 70 fF on a and 100 fF on d once the gates were halved). rhigh's wider spread (plus or minus 25%)
+capacitance (about 75 fF on a and 125 fF on d with the gates as they are now). rhigh's wider spread (plus or minus 25%)
 and negative temperature coefficient move the untrimmed value more; the search
 found code 1 at slow_cold and code 11 at slow_hot.
 
@@ -54,8 +54,9 @@ Trim switches at slow_cold
 --------------------------
 A 32 um NMOS in the leg-8 gate left 2.60 dB of range down at slow_cold, because
 the PMOS is off at a 0.45 V common mode and the NMOS has little overdrive. The
-NMOS is 48 um, and the PMOS a fifth of that, which keeps the switch loss (and
-so the step) nearly equal over corners.
+NMOS went to 48 um, with the PMOS a fifth of that. Once the legs were rhigh,
+the second bandwidth attempt halved every gate, and the skewed corners then
+set the PMOS at two thirds of the NMOS (below).
 
 Booster bias from a plain replica
 ---------------------------------
