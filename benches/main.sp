@@ -7,30 +7,32 @@ Vdd vdd 0 pwl(0 0 0.1u 0 0.2u {vdd})
 Vss vss 0 0
 Biref vdd iref i=20u*min(1, v(vdd)/{vdd})
 
+.include frontend.inc
 .include tester.inc
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/trim_search_cosim.vvp"]
 
 * PULSES AFTER TRIM
-Ipulse 0 pd pulse(0 20u 20.5u 200p 200p 4.8n 2u)
+Ipulse 0 pd pulse(0 20u 26.5u 200p 200p 4.8n 2u)
 
 .control
 save v(out) v(in) i(Vdd) v(vdd) v(finished) v(c0) v(c1) v(c2) v(c3) v(held_low) v(held_high)
-tran 1n 21u
-meas tran out_final find v(out) at=5.9u
+tran 1n 27u
+* The search starts at 12 us, so start-up can be measured past its 10 us limit.
+meas tran out_final find v(out) at=11.9u
 let settle_error = abs(v(out) - out_final)/out_final
 let ramp_us = time*1e6 - 0.1
-meas tran startup_us find ramp_us when settle_error=0.01 cross=last from=0.1u to=5.9u
+meas tran startup_us find ramp_us when settle_error=0.01 cross=last from=0.1u to=11.9u
 let supply_power = -i(Vdd)*v(vdd)
-meas tran idle_power avg supply_power from=19.8u to=20.4u
+meas tran idle_power avg supply_power from=25.8u to=26.4u
 let power_mw = idle_power*1e3
-meas tran base avg v(out) from=20.497u to=20.5u
-meas tran plateau avg v(out) from=20.503u to=20.505u
+meas tran base avg v(out) from=26.497u to=26.5u
+meas tran plateau avg v(out) from=26.503u to=26.505u
 let pulse_mv = (base - plateau)*1e3
-meas tran b0 find v(c0) at=20.4u
-meas tran b1 find v(c1) at=20.4u
-meas tran b2 find v(c2) at=20.4u
-meas tran b3 find v(c3) at=20.4u
-meas tran finish find v(finished) at=20.4u
+meas tran b0 find v(c0) at=26.4u
+meas tran b1 find v(c1) at=26.4u
+meas tran b2 find v(c2) at=26.4u
+meas tran b3 find v(c3) at=26.4u
+meas tran finish find v(finished) at=26.4u
 let code = floor(8*b3 + 4*b2 + 2*b1 + b0 + 0.5)
 echo "pulse_mv = $&pulse_mv"
 echo "power_mw = $&power_mw"

@@ -6,13 +6,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref vdd iref 20u
 
-* PHOTODIODE, DARK
-Cpd pd 0 0.5p
-Rpd pd in 50
-Cpad in 0 100f
-
-Xdut in out iref t0 t1 t2 t3 vdd vss atrgc13
-Cload out 0 150f
+* DARK
+.include frontend.inc
 
 * CODE 8
 Vt0 t0 0 0

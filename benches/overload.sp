@@ -6,14 +6,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref vdd iref 20u
 
-* PHOTODIODE
-Cpd pd 0 0.5p
-Rpd pd in 50
-Cpad in 0 100f
+.include frontend.inc
 Iover 0 pd pulse(0 1m 50n 200p 200p 1.8n 10u)
-
-Xdut in out iref t0 t1 t2 t3 vdd vss atrgc13
-Cload out 0 150f
 
 * CODE 8
 Vt0 t0 0 0

@@ -26,12 +26,8 @@ DECK = """* atrgc13 datasheet curves at code {code}
 Vdd vdd 0 1.2
 Vss vss 0 0
 Iref vdd iref 20u
-Cpd pd 0 0.5p
-Rpd pd in 50
-Cpad in 0 100f
+.include {root}/benches/frontend.inc
 Isignal 0 pd dc 0 ac 1 pulse(0 20u 5n 200p 200p 4.8n 1u)
-Xdut in out iref t0 t1 t2 t3 vdd vss atrgc13
-Cload out 0 150f
 Vt0 t0 0 {bit0}
 Vt1 t1 0 {bit1}
 Vt2 t2 0 {bit2}
@@ -51,7 +47,7 @@ def simulate(code):
     bits = {f"bit{bit}": 1.2 if code >> bit & 1 else 0 for bit in range(4)}
     includes = "\n".join(f".include {ROOT}/cells/{cell}.spice" for cell in CELLS)
     deck = WORK / f"code{code}.sp"
-    deck.write_text(DECK.format(code=code, models=MODELS, includes=includes, work=WORK, **bits))
+    deck.write_text(DECK.format(code=code, root=ROOT, models=MODELS, includes=includes, work=WORK, **bits))
     subprocess.run(["ngspice", "-b", str(deck)], check=True, capture_output=True, cwd=WORK,
                    env={**os.environ, "PDK": "ihp-sg13g2"})
 

@@ -1,12 +1,5 @@
-* PHOTODIODE
-Cpd pd 0 0.5p
-Rpd pd in 50
-Cpad in 0 100f
+* TEST CURRENT INTO THE PHOTODIODE NODE
 Btest 0 pd i=v(enable)*(5u + 20u*v(high))
-
-* MACRO
-Xdut in out iref t0 t1 t2 t3 vdd vss atrgc13
-Cload out 0 150f
 
 * TRIM BITS AT FULL SWING
 Bt0 t0 0 v=v(c0)*v(vdd)
@@ -30,7 +23,7 @@ Benable enable 0 v=1 - v(finished)
 * LOGIC STIMULUS
 Vclk clk_a 0 pulse(0 1 0 1n 1n 49n 100n)
 Vrst rst_a 0 pwl(0 0 2u 0 2.01u 1)
-Vstart start_a 0 pwl(0 0 6u 0 6.01u 1)
+Vstart start_a 0 pwl(0 0 12u 0 12.01u 1)
 
 * SEARCH IN ICARUS
 * The comparator bridge has no unknown band, so a step right at the threshold

@@ -85,17 +85,18 @@ SEARCH = """
 Vdd vdd 0 pwl(0 0 0.1u 0 0.2u {vdd})
 Vss vss 0 0
 Biref vdd iref i=20u*min(1, v(vdd)/{vdd})
+.include ROOT/benches/frontend.inc
 .include ROOT/benches/tester.inc
 .model search d_cosim simulation="ivlng" sim_args=["ROOT/build/trim_search_cosim.vvp"]
 
 .control
 save v(finished) v(c0) v(c1) v(c2) v(c3)
-tran 1n 20u
-meas tran finished_level find v(finished) at=19.9u
-meas tran bit3 find v(c3) at=19.9u
-meas tran bit2 find v(c2) at=19.9u
-meas tran bit1 find v(c1) at=19.9u
-meas tran bit0 find v(c0) at=19.9u
+tran 1n 26u
+meas tran finished_level find v(finished) at=25.9u
+meas tran bit3 find v(c3) at=25.9u
+meas tran bit2 find v(c2) at=25.9u
+meas tran bit1 find v(c1) at=25.9u
+meas tran bit0 find v(c0) at=25.9u
 .endc
 .end
 """
@@ -105,15 +106,9 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref vdd iref 20u
 
-* PHOTODIODE
-Cpd pd 0 0.5p
-Rpd pd in 50
-Cpad in 0 100f
+.include ROOT/benches/frontend.inc
 Itest 0 pd dc 5u ac 1
 Ipulse 0 pd pulse(0 20u 5n 200p 200p 20n 1u)
-
-Xdut in out iref t0 t1 t2 t3 vdd vss atrgc13
-Cload out 0 150f
 
 Vt0 t0 0 BIT0
 Vt1 t1 0 BIT1
@@ -165,7 +160,7 @@ def search():
 
 def linear(code):
     vdd = float(os.environ["SIGNOFF_VDD"])
-    deck = preamble(f"atrgc13 at code {code}") + LINEAR
+    deck = preamble(f"atrgc13 at code {code}") + LINEAR.replace("ROOT", str(ROOT))
     for bit in range(4):
         deck = deck.replace(f"BIT{bit}", str(vdd if code >> bit & 1 else 0))
     names = ["out_low", "out_high", "zt_midband", "bw_hz", "zt_highest", "output_noise", "rest", "plateau", "extreme"]

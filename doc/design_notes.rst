@@ -124,3 +124,12 @@ PMOS gates were a fifth of the NMOS width. The PMOS gates are now two thirds
 of the NMOS width, which gives 2.48 dB down there, at the cost of 25 fF on d
 and about 2% of bandwidth at code 15. The rows array_range_up and
 array_range_down of atrgc13_own hold it at all six corners.
+
+Start-up window ended at the search
+-----------------------------------
+The main bench took the output's final level at 5.9 us, just before the trim
+search began at 6 us, so start-up could never read above 5.8 us, and a slow
+tail was measured against a level that had not settled. The search now starts
+at 12 us and the final level is taken at 11.9 us, so a miss of the 10 us row
+reads as a number. slow_cold went from 4.77 us to 6.24 us with the same
+circuit.
