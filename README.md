@@ -33,13 +33,13 @@ The plan placed a follower (M3) inside the inter-stage loop. It was dropped, bec
 
 ## Results
 
-Schematic with estimated wire loads, from the CI run of 2026-12-22 in a clean clone (`.ci/run`, exit 0; atrgc13 ends in SIGNOFF OPEN, atrgc13_own in SIGNOFF PASS). Each value is the worst over the corners that the row names, and the mismatch rows take 8 fixed seeds.
+Schematic with estimated wire loads, from the CI run of commit 6d4cc1b on 2026-12-22 in a clean clone (`.ci/run`, exit 0; atrgc13 ends in SIGNOFF OPEN, atrgc13_own in SIGNOFF PASS). Each value is the worst over the corners that the row names, and the mismatch rows take 8 fixed seeds.
 
 | Row | Limit | Value | Corner | View | Run |
 |---|---|---|---|---|---|
 | pulse_typical | 44.8 to 56.3 mV | 49.53 mV | typ | schematic | CI, atrgc13 |
 | pulse | 44.8 to 56.3 mV | 47.83 mV | slow_hot | schematic | CI, atrgc13 |
-| startup | 10 us or less | 4.77 us | slow_cold | schematic | CI, atrgc13 |
+| startup | 10 us or less | 6.24 us | slow_cold | schematic | CI, atrgc13 |
 | power | 9.6 mW or less | 3.48 mW | typ | schematic | CI, atrgc13 |
 | zt_trimmed | 67 to 69 dBohm | 67.48 dBohm | slow_hot | schematic | CI, atrgc13 |
 | zt_trimmed_mismatch | 67 to 69 dBohm | 67.49 dBohm | typ, sample 6 | schematic | CI, atrgc13 |
