@@ -7,7 +7,7 @@ XCc in gb cap_cmim w=44u l=44u ; 2.9 pF, in to booster gate
 XRb gb vbst vss rhigh w=0.5u l=28u ; 76 kOhm, Rb Cc corner 0.7 MHz
 
 * COMMON GATE
-XM2 a g2 in vss sg13_lv_nmos w=100u l=0.13u ng=20 ; 1 uA/um, low VGS for sink headroom
+XM2 a g2 in vss sg13_lv_nmos w=100u l=0.13u ng=25 ; 1 uA/um, low VGS for sink headroom, M1's finger width
 
 * CLAMP
 * Off at rest because in sits a VGS below g2; conducts once an overload lifts in above g2.
