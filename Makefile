@@ -1,11 +1,12 @@
 ROOT := $(CURDIR)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-include rtl/Makefile.inc
-
-.PHONY: all main test test-own signoff op-record plots
+.PHONY: all main test test-own signoff op-record plots crossings
 
 all: main
+
+# Included after all, so that its targets do not become the default goal.
+include rtl/Makefile.inc
 
 main: cosim
 	signoff sim signoff/atrgc13.toml main --corner typ
@@ -25,3 +26,7 @@ op-record:
 # Datasheet curves (doc/*.png); needs matplotlib.
 plots:
 	python3 benches/plot_datasheet.py
+
+# Every bench at the crossings, outside CI; rewrites runs/crossings.txt.
+crossings: cosim
+	benches/crossings.sh

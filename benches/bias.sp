@@ -13,16 +13,22 @@ Xdut iref vbst nsnk psrc block_vdd vss bias
 * BOOSTER LOAD, AS IN RGC_INPUT
 * Cc's far end is the input node, which sits at a fixed level, so it goes to vss here.
 Vi1 vdd r1_top 0
-XR1 r1_top d1 vss rsil w=2u l=104u
+XR1 r1_top d1 vss rsil w=2u l=124u
 XM1 d1 g1 vss vss sg13_lv_nmos w=96u l=0.13u ng=24
 XRb g1 vbst vss rhigh w=0.5u l=28u
 XCc g1 vss cap_cmim w=44u l=44u
+
+* REPLICA LOOP DISTURBANCE
+* A 1 uA step into vbst at 8 us. The overshoot of vbst past its new settled
+* level gives the loop's damping (10% for a phase margin of about 60 degrees).
+Istep 0 vbst pulse(0 1u 8u 1n 1n 30u 60u)
 
 * ONE UNIT OF EACH LINE AT 0.6 V
 Vsink sink_drain 0 0.6
 XMsink sink_drain nsnk vss vss sg13_lv_nmos w=5u l=1u ng=1
 Vsource source_drain 0 0.6
-XMsource source_drain psrc vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XRsource vdd source_top vss rhigh w=0.5u l=2.6u
+XMsource source_drain psrc source_top vdd sg13_lv_pmos w=2u l=0.5u ng=1
 
 .control
 op
@@ -40,11 +46,23 @@ echo "vbst_v = $&vbst_v"
 echo "ibias_ua = $&ibias_ua"
 
 save v(vbst) v(nsnk) v(psrc)
-tran 2n 6u
+tran 2n 28u
 meas tran vbst_final find v(vbst) at=5.9u
 let settle_error = abs(v(vbst) - vbst_final)/vbst_final
 meas tran startup when settle_error=0.01 cross=last from=0 to=5.9u
 let startup_us = startup*1e6
 echo "startup_us = $&startup_us"
+
+meas tran vbst_rest avg v(vbst) from=7.5u to=8u
+meas tran vbst_settled avg v(vbst) from=27.5u to=28u
+meas tran vbst_peak max v(vbst) from=8u to=28u
+let loop_step_mv = 1e3*(vbst_settled - vbst_rest)
+let loop_overshoot_pct = 100*max(vbst_peak - vbst_settled, 0)/(vbst_settled - vbst_rest)
+let level_90 = vbst_rest + 0.9*(vbst_settled - vbst_rest)
+meas tran loop_settle when v(vbst)=level_90 rise=1 from=8u to=28u
+let loop_settle_us = loop_settle*1e6 - 8
+echo "loop_step_mv = $&loop_step_mv"
+echo "loop_overshoot_pct = $&loop_overshoot_pct"
+echo "loop_settle_us = $&loop_settle_us"
 .endc
 .end

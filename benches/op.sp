@@ -6,8 +6,9 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref vdd iref 20u
 
-* DARK
+* DARK, THEN THE TRIM'S HIGH TEST CURRENT
 .include frontend.inc
+Itest 0 pd dc 0
 
 * CODE 8
 Vt0 t0 0 0
@@ -32,6 +33,7 @@ let sink_margin_mv = (@n.xdut.xinput.xms1.nsg13_lv_nmos[vds] - @n.xdut.xinput.xm
 let source_margin_mv = (abs(@n.xdut.xinput.xmp1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xinput.xmp1.nsg13_lv_pmos[vdss]))*1e3
 let buffer_sink_margin_mv = (@n.xdut.xbuffer.xms1.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xms1.nsg13_lv_nmos[vdss])*1e3
 let supply_ma = -i(Vdd)*1e3
+let offset_mv = abs(v(xdut.d) - v(xdut.a))*1e3
 echo "level_g2 = $&level_g2"
 echo "level_in = $&level_in"
 echo "level_a = $&level_a"
@@ -47,5 +49,13 @@ echo "m4_margin_mv = $&m4_margin_mv"
 echo "sink_margin_mv = $&sink_margin_mv"
 echo "source_margin_mv = $&source_margin_mv"
 echo "buffer_sink_margin_mv = $&buffer_sink_margin_mv"
+echo "offset_mv = $&offset_mv"
+
+alter Itest dc=25u
+op
+let m2_margin_test = (@n.xdut.xinput.xm2.nsg13_lv_nmos[vds] - @n.xdut.xinput.xm2.nsg13_lv_nmos[vdss])*1e3
+let sink_margin_test = (@n.xdut.xinput.xms1.nsg13_lv_nmos[vds] - @n.xdut.xinput.xms1.nsg13_lv_nmos[vdss])*1e3
+echo "m2_margin_mv = $&m2_margin_test"
+echo "sink_margin_mv = $&sink_margin_test"
 .endc
 .end

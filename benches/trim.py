@@ -71,12 +71,15 @@ def code_from_bits(levels):
 
 # DECKS
 
-def preamble(title):
+def preamble(title, production=False):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    # Production trim runs at 27 C and 1.2 V on the corner's process and
+    # resistors. These lines override the header's.
+    conditions = ".temp 27\n.param vdd=1.2\n" if production else ""
     return f"""* {title}
 .include {header}
-.include {netlist}
+{conditions}.include {netlist}
 .include {ROOT}/cells/atrgc13.spice
 """
 
@@ -97,6 +100,27 @@ meas tran bit3 find v(c3) at=25.9u
 meas tran bit2 find v(c2) at=25.9u
 meas tran bit1 find v(c1) at=25.9u
 meas tran bit0 find v(c0) at=25.9u
+.endc
+.end
+"""
+
+HELD = """
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iref vdd iref 20u
+
+.include ROOT/benches/frontend.inc
+Itest 0 pd dc 0 ac 1
+
+Vt0 t0 0 BIT0
+Vt1 t1 0 BIT1
+Vt2 t2 0 BIT2
+Vt3 t3 0 BIT3
+
+.control
+ac lin 3 5e6 15e6
+let zt = mag(v(out))
+meas ac zt_midband find zt at=10e6
 .endc
 .end
 """
@@ -150,19 +174,29 @@ def run(deck, name):
     return result.stdout
 
 
-def search():
-    deck = preamble("atrgc13 trim search") + SEARCH.replace("ROOT", str(ROOT))
-    values = read_values(run(deck, "search"), ["finished_level", "bit3", "bit2", "bit1", "bit0"])
+def with_code(deck, code):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for bit in range(4):
+        deck = deck.replace(f"BIT{bit}", str(vdd if code >> bit & 1 else 0))
+    return deck
+
+
+def search(production=False):
+    name = "production_search" if production else "search"
+    deck = preamble("atrgc13 trim search", production) + SEARCH.replace("ROOT", str(ROOT))
+    values = read_values(run(deck, name), ["finished_level", "bit3", "bit2", "bit1", "bit0"])
     if values["finished_level"] < 0.8:
         raise BenchError("the search did not finish")
     return code_from_bits([values[f"bit{bit}"] for bit in (3, 2, 1, 0)])
 
 
+def held(code):
+    deck = with_code(preamble(f"atrgc13 held at code {code}") + HELD.replace("ROOT", str(ROOT)), code)
+    return read_values(run(deck, f"held{code}"), ["zt_midband"])["zt_midband"]
+
+
 def linear(code):
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    deck = preamble(f"atrgc13 at code {code}") + LINEAR.replace("ROOT", str(ROOT))
-    for bit in range(4):
-        deck = deck.replace(f"BIT{bit}", str(vdd if code >> bit & 1 else 0))
+    deck = with_code(preamble(f"atrgc13 at code {code}") + LINEAR.replace("ROOT", str(ROOT)), code)
     names = ["out_low", "out_high", "zt_midband", "bw_hz", "zt_highest", "output_noise", "rest", "plateau", "extreme"]
     values = read_values(run(deck, f"code{code}"), names)
     return {
@@ -177,7 +211,10 @@ def linear(code):
 
 def main():
     found = search()
+    at_production = float(os.environ["SIGNOFF_TEMP"]) == 27 and float(os.environ["SIGNOFF_VDD"]) == 1.2
+    production = found if at_production else search(production=True)
     results = {code: linear(code) for code in sorted({found, 0, 8, 15})}
+    zt_held = results[production]["zt_ohm"] if production in results else held(production)
     up, down = trim_range(results[0]["zt_ohm"], results[8]["zt_ohm"], results[15]["zt_ohm"])
 
     print(f"code = {found}")
@@ -190,6 +227,8 @@ def main():
         print(f"peaking_db = {results[code]['peaking_db']:.4f}")
         print(f"overshoot_pct = {results[code]['overshoot_pct']:.3f}")
     print(f"noise_na = {results[found]['noise_na']:.2f}")
+    print(f"production_code = {production}")
+    print(f"zt_held_db = {decibels(zt_held):.4f}")
     print(f"dc_step_error_db = {decibels(results[found]['dc_ohm'] / results[found]['zt_ohm']):.4f}")
 
 

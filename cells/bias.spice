@@ -11,8 +11,10 @@ XMref2 nsnk nsnk vss vss sg13_lv_nmos w=5u l=1u ng=1 ; sink unit, 10 uA
 XMgen1 mirror_mid nsnk vss vss sg13_lv_nmos w=5u l=1u ng=1 ; sink unit, 10 uA
 XMgen2 mirror_mid nsnk vss vss sg13_lv_nmos w=5u l=1u ng=1 ; sink unit, 10 uA
 XMgcas psrc iref mirror_mid vss sg13_lv_nmos w=10u l=0.5u ng=2 ; matches XMcas, triode at slow_cold
-XMsrc1 psrc psrc vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
-XMsrc2 psrc psrc vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
+XRsrc1 vdd src1 vss rhigh w=0.5u l=2.6u ; degeneration, as in every source unit
+XMsrc1 psrc psrc src1 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
+XRsrc2 vdd src2 vss rhigh w=0.5u l=2.6u ; degeneration, as in every source unit
+XMsrc2 psrc psrc src2 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
 
 * PTAT CORE
 * Fingers stay at 8 um or less. Single fingers much wider than 10 um do not
@@ -35,10 +37,10 @@ XMload1 load_mid1 core_diode vss vss sg13_lv_nmos w=5u l=1u ng=1 ; one third of 
 XMload1c compare_gate core_diode load_mid1 vss sg13_lv_nmos w=20u l=1u ng=4 ; self-cascode
 
 * REPLICA LOOP
-* XRup and XRdown together equal 24 strips of 2 um by 85 um rsil, and R1 is 1.22
-* such strips, so I1 R1 is 1.22 times the replica's drop and follows the reference
+* XRup and XRdown together equal 24 strips of 2 um by 85 um rsil, and R1 is 1.46
+* such strips, so I1 R1 is 1.46 times the replica's drop and follows the reference
 * drop whatever the rsil sheet resistance. XMcmp senses the tap, so a 0.2 V drop
-* gives 0.27 V across the replica and 0.33 V of I1 R1.
+* gives 0.27 V across the replica and 0.39 V of I1 R1.
 XRup vdd replica_tap vss rsil w=2u l=1522u ; 74% of the replica load
 XRdown replica_tap replica_drain vss rsil w=2u l=537u ; rest of 24 strips
 XMrep replica_drain vbst vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; one M1 finger, 37.5 uA
@@ -49,7 +51,8 @@ XMreturn replica_tap core_gate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ; one third o
 XCvbst vbst vss cap_cmim w=26u l=26u ; 1 pF, phase margin above 70 degrees
 
 * START-UP
-XMsup start psrc vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
+XRsup vdd sup vss rhigh w=0.5u l=2.6u ; degeneration, as in every source unit
+XMsup start psrc sup vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
 XMsdet start core_diode vss vss sg13_lv_nmos w=30u l=1u ng=6 ; twice the core current, beats XMsup
 XMkick core_gate start vss vss sg13_lv_nmos w=1u l=1u ng=1 ; small, off once the core runs
 
@@ -67,4 +70,7 @@ XCw10 replica_tap vss cparasitic c=5f
 XCw11 replica_drain vss cparasitic c=5f
 XCw12 load_mid2 vss cparasitic c=5f
 XCw13 start vss cparasitic c=5f
+XCw14 src1 vss cparasitic c=2f
+XCw15 src2 vss cparasitic c=2f
+XCw16 sup vss cparasitic c=2f
 .ends

@@ -2,7 +2,7 @@
 
 * BOOSTER
 XM1 g2 gb vss vss sg13_lv_nmos w=96u l=0.13u ng=24 ; 0.9 mA at 9 uA/um
-XR1 vdd g2 vss rsil w=2u l=104u ; 365 Ohm, I1 R1 about 0.33 V, gm1 R1 above 3
+XR1 vdd g2 vss rsil w=2u l=124u ; 435 Ohm, I1 R1 about 0.39 V, M2 margin with fast NMOS, slow PMOS, hot
 XCc in gb cap_cmim w=44u l=44u ; 2.9 pF, in to booster gate
 XRb gb vbst vss rhigh w=0.5u l=28u ; 76 kOhm, Rb Cc corner 0.7 MHz
 
@@ -34,16 +34,29 @@ XMs9 in nsf vss vss sg13_lv_nmos w=5u l=1u ng=1 ; sink unit, 10 uA
 XMs10 in nsf vss vss sg13_lv_nmos w=5u l=1u ng=1 ; sink unit, 10 uA
 
 * NODE A SOURCE, 10 UNITS
-XMp1 a psf vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; 10 uA, matched to the sink
-XMp2 a psf vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
-XMp3 a psf vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
-XMp4 a psf vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
-XMp5 a psf vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
-XMp6 a psf vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
-XMp7 a psf vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
-XMp8 a psf vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
-XMp9 a psf vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
-XMp10 a psf vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
+* Each unit has 8 kOhm of rhigh in its source, as the psrc diodes in bias do.
+* The 80 mV drop cuts this source's noise by a quarter and leaves 60 mV of
+* margin with fast transistors at 1.08 V, 125 C.
+XRd1 vdd ps1 vss rhigh w=0.5u l=2.6u ; 8 kOhm degeneration
+XMp1 a psf ps1 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; 10 uA, matched to the sink
+XRd2 vdd ps2 vss rhigh w=0.5u l=2.6u
+XMp2 a psf ps2 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
+XRd3 vdd ps3 vss rhigh w=0.5u l=2.6u
+XMp3 a psf ps3 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
+XRd4 vdd ps4 vss rhigh w=0.5u l=2.6u
+XMp4 a psf ps4 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
+XRd5 vdd ps5 vss rhigh w=0.5u l=2.6u
+XMp5 a psf ps5 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
+XRd6 vdd ps6 vss rhigh w=0.5u l=2.6u
+XMp6 a psf ps6 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
+XRd7 vdd ps7 vss rhigh w=0.5u l=2.6u
+XMp7 a psf ps7 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
+XRd8 vdd ps8 vss rhigh w=0.5u l=2.6u
+XMp8 a psf ps8 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
+XRd9 vdd ps9 vss rhigh w=0.5u l=2.6u
+XMp9 a psf ps9 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
+XRd10 vdd ps10 vss rhigh w=0.5u l=2.6u
+XMp10 a psf ps10 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
 
 * WIRE LOADS
 XCw1 g2 vss cparasitic c=15f ; M1, M2, clamp gates
