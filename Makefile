@@ -25,3 +25,15 @@ op-record:
 # Datasheet curves (doc/*.png); needs matplotlib.
 plots:
 	python3 benches/plot_datasheet.py
+
+# LAYOUT
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+LAYOUT_GDS := build/rgc_input.gds build/interstage.gds build/trim_array.gds
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/core.py
+	klayout -zz -r layout/core.py
