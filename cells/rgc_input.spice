@@ -44,10 +44,4 @@ XMp7 a psf vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
 XMp8 a psf vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
 XMp9 a psf vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
 XMp10 a psf vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
-
-* WIRE LOADS
-XCw1 g2 vss cparasitic c=15f ; M1, M2, clamp gates
-XCw2 gb vss cparasitic c=10f
-XCw3 in vss cparasitic c=20f ; pad to M2 source and sink row
-XCw4 a vss cparasitic c=10f
 .ends

@@ -160,134 +160,4 @@ Xswitch1_n d enable1 leg1_mid vss sg13_lv_nmos w=3u l=0.13u ng=1 ; sized at slow
 Xswitch1_p d t0 leg1_mid vdd sg13_lv_pmos w=1.95u l=0.13u ng=3 ; sized for slow NMOS, fast PMOS
 Xinvert1_n enable1 t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static
 Xinvert1_p enable1 t0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; static
-
-* WIRE LOADS
-Xwire_fixed_1 fixed_1 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_fixed_2 fixed_2 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_fixed_3 fixed_3 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_mid8 leg8_mid vss cparasitic c=4f ; run to the switch row
-Xwire_enable8 enable8 vss cparasitic c=2f ; gate strap
-Xwire_leg8_1 leg8_1 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg8_2 leg8_2 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg8_3 leg8_3 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg8_4 leg8_4 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg8_5 leg8_5 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg8_6 leg8_6 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg8_7 leg8_7 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_mid4 leg4_mid vss cparasitic c=4f ; run to the switch row
-Xwire_enable4 enable4 vss cparasitic c=2f ; gate strap
-Xwire_leg4_1 leg4_1 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg4_2 leg4_2 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg4_3 leg4_3 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg4_4 leg4_4 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg4_5 leg4_5 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg4_6 leg4_6 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg4_7 leg4_7 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg4_8 leg4_8 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg4_9 leg4_9 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg4_10 leg4_10 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg4_11 leg4_11 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg4_12 leg4_12 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg4_13 leg4_13 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg4_14 leg4_14 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg4_15 leg4_15 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_mid2 leg2_mid vss cparasitic c=4f ; run to the switch row
-Xwire_enable2 enable2 vss cparasitic c=2f ; gate strap
-Xwire_leg2_1 leg2_1 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_2 leg2_2 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_3 leg2_3 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_4 leg2_4 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_5 leg2_5 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_6 leg2_6 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_7 leg2_7 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_8 leg2_8 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_9 leg2_9 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_10 leg2_10 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_11 leg2_11 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_12 leg2_12 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_13 leg2_13 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_14 leg2_14 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_15 leg2_15 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_16 leg2_16 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_17 leg2_17 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_18 leg2_18 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_19 leg2_19 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_20 leg2_20 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_21 leg2_21 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_22 leg2_22 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_23 leg2_23 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_24 leg2_24 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_25 leg2_25 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_26 leg2_26 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_27 leg2_27 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_28 leg2_28 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_29 leg2_29 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_30 leg2_30 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg2_31 leg2_31 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_mid1 leg1_mid vss cparasitic c=4f ; run to the switch row
-Xwire_enable1 enable1 vss cparasitic c=2f ; gate strap
-Xwire_leg1_1 leg1_1 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_2 leg1_2 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_3 leg1_3 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_4 leg1_4 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_5 leg1_5 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_6 leg1_6 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_7 leg1_7 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_8 leg1_8 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_9 leg1_9 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_10 leg1_10 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_11 leg1_11 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_12 leg1_12 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_13 leg1_13 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_14 leg1_14 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_15 leg1_15 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_16 leg1_16 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_17 leg1_17 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_18 leg1_18 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_19 leg1_19 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_20 leg1_20 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_21 leg1_21 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_22 leg1_22 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_23 leg1_23 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_24 leg1_24 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_25 leg1_25 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_26 leg1_26 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_27 leg1_27 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_28 leg1_28 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_29 leg1_29 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_30 leg1_30 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_31 leg1_31 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_32 leg1_32 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_33 leg1_33 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_34 leg1_34 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_35 leg1_35 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_36 leg1_36 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_37 leg1_37 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_38 leg1_38 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_39 leg1_39 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_40 leg1_40 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_41 leg1_41 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_42 leg1_42 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_43 leg1_43 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_44 leg1_44 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_45 leg1_45 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_46 leg1_46 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_47 leg1_47 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_48 leg1_48 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_49 leg1_49 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_50 leg1_50 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_51 leg1_51 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_52 leg1_52 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_53 leg1_53 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_54 leg1_54 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_55 leg1_55 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_56 leg1_56 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_57 leg1_57 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_58 leg1_58 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_59 leg1_59 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_60 leg1_60 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_61 leg1_61 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_62 leg1_62 vss cparasitic c=0.5f ; strap to the next segment
-Xwire_leg1_63 leg1_63 vss cparasitic c=0.5f ; strap to the next segment
-
 .ends trim_array

@@ -5,6 +5,20 @@ import pya
 M4_W, M4_L, M4_NG = 70, 0.13, 14
 R4_W, R4_L = 0.5, 97
 
+# RGC_INPUT SIZES
+M1_W, M1_L, M1_NG = 96, 0.13, 24      # booster
+M2_W, M2_L, M2_NG = 100, 0.13, 25     # common gate
+MAIN_GROUPS = 6                       # M1 groups, M2 has one fewer
+DUMMY_NG = 2
+MCL_W, MCL_L, MCL_NG = 10, 0.13, 2
+SINK_W, SINK_L, SINKS = 5, 1, 10
+SOURCE_W, SOURCE_L, SOURCES = 2, 0.5, 10
+R1_W, R1_L = 2, 104
+RB_W, RB_L = 0.5, 28
+RF_W, RF_L = 0.5, 37
+CC_W, CC_L = 44, 44
+CF_W, CF_L = 26, 26
+
 # LAYERS
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -92,31 +106,26 @@ def bbox(device):
 
 
 # TRANSISTOR ROWS
-def mos_row(cell, kind, width, length, groups, x0, y0, trunks, below=()):
+def mos_row(cell, kind, width, length, groups, x0, y0, trunks):
     """Groups of fingers side by side, gates strapped above or below, S and D on Metal2 trunks.
 
-    Each group is a dict with ng, g, s, d and side ("top" or "bottom"). Nets in below are
-    collected on a Metal1 bar under the row instead of a trunk."""
+    Each group is a dict with ng, g, s, d, side ("top" or "bottom") and tie, which joins
+    the gate to the first source strip for a dummy."""
     x = x0
     strips = []
-    gates = {}
+    runs = {"top": [], "bottom": []}
     for group in groups:
         device = pcell(kind, w=width * group["ng"], l=length, ng=str(group["ng"]))
-        trans = place(cell, device, x - bbox(device).left + 0.0, y0)
-        active = [b for b in shapes_of(device, "Activ", trans) if b.height() > 0.31 or b.height() == width]
-        metal = [b for b in shapes_of(device, "Metal1", trans) if b.height() >= width - 0.01]
-        polys = [b for b in shapes_of(device, "GatPoly", trans)]
-        left = min(b.left for b in active)
-        right = max(b.right for b in active)
+        trans = place(cell, device, x - bbox(device).left, y0)
+        active = max(shapes_of(device, "Activ", trans), key=lambda b: b.width() * b.height())
+        metal = sorted((b for b in shapes_of(device, "Metal1", trans) if b.height() >= width - 0.01), key=lambda b: b.left)
+        polys = sorted(shapes_of(device, "GatPoly", trans), key=lambda b: b.left)
         for number, strip in enumerate(metal):
             strips.append((strip, group["s"] if number % 2 == 0 else group["d"]))
 
         # gate strap
         side = group.get("side", "top")
-        if side == "top":
-            bar = (y0 + width + 0.18, y0 + width + 0.58)
-        else:
-            bar = (y0 - 0.58, y0 - 0.18)
+        bar = (y0 + width + 0.18, y0 + width + 0.58) if side == "top" else (y0 - 0.58, y0 - 0.18)
         first, last = polys[0].center().x, polys[-1].center().x
         rect(cell, "GatPoly", min(polys[0].left, first - 0.15), bar[0], max(polys[-1].right, last + 0.15), bar[1])
         middle = (bar[0] + bar[1]) / 2
@@ -127,57 +136,140 @@ def mos_row(cell, kind, width, length, groups, x0, y0, trunks, below=()):
             start = metal[0].left
             edge = y0 + width if side == "top" else y0
             rect(cell, "Metal1", metal[0].left, edge, metal[0].right, middle)
-        gates.setdefault((group["g"], side), []).append((start, last + 0.13, middle))
-        x = right + GAP
+        if runs[side] and runs[side][-1][0] == group["g"]:
+            runs[side][-1][2] = last + 0.13
+        else:
+            runs[side].append([group["g"], start, last + 0.13, middle])
+        x = active.right + GAP
 
-    # gate bars, one per net and side
+    # gate bars, one per run of a net on a side
     bars = {}
-    for (net, side), spans in gates.items():
-        x1 = min(s[0] for s in spans)
-        x2 = max(s[1] for s in spans)
-        y = spans[0][2]
-        rect(cell, "Metal1", x1, y - 0.13, x2, y + 0.13)
-        bars.setdefault(net, []).append((x1, x2, y))
+    for side, found in runs.items():
+        for net, x1, x2, y in found:
+            rect(cell, "Metal1", x1, y - 0.13, x2, y + 0.13)
+            bars.setdefault(net, []).append((x1, x2, y))
 
     # source and drain trunks
-    count = len(trunks)
-    pitch = width / count if count else width
+    pitch = width / len(trunks)
     height = min(1.0, pitch - 0.3)
     assert height >= 0.3, "row too narrow for its trunks"
     level = {net: y0 + pitch * (number + 0.5) for number, net in enumerate(trunks)}
     spans = {}
     for strip, net in strips:
-        if net in level:
-            y = level[net]
-            vias = max(1, int((height - 0.1 + 0.22) / 0.41))
-            rect(cell, "Metal1", strip.center().x - 0.105, y - height / 2, strip.center().x + 0.105, y + height / 2)
-            for number in range(vias):
-                square(cell, "Via1", strip.center().x, y + (number - (vias - 1) / 2) * 0.41, 0.19)
-            low, high = spans.get(net, (strip.center().x, strip.center().x))
-            spans[net] = (min(low, strip.center().x), max(high, strip.center().x))
-        elif net in below:
-            bottom = y0 - 0.6
-            rect(cell, "Metal1", strip.left, bottom, strip.right, y0)
-            low, high = spans.get(net, (strip.left, strip.right))
-            spans[net] = (min(low, strip.left), max(high, strip.right))
-        else:
-            raise ValueError(f"net {net} has no trunk")
-    result = {"bars": bars, "trunks": {}, "left": x0, "right": x - GAP, "bottom": y0, "top": y0 + width}
+        y = level[net]
+        centre = strip.center().x
+        vias = max(1, int((height - 0.1 + 0.22) / 0.41))
+        rect(cell, "Metal1", centre - 0.105, y - height / 2, centre + 0.105, y + height / 2)
+        for number in range(vias):
+            square(cell, "Via1", centre, y + (number - (vias - 1) / 2) * 0.41, 0.19)
+        low, high = spans.get(net, (centre, centre))
+        spans[net] = (min(low, centre), max(high, centre))
+    row = {"bars": bars, "trunks": {}, "left": x0, "right": x - GAP, "bottom": y0, "top": y0 + width,
+           "low": y0 - (0.58 if runs["bottom"] else 0.3), "high": y0 + width + (0.58 if runs["top"] else 0.3)}
     for net, (x1, x2) in spans.items():
-        if net in level:
-            y = level[net]
-            rect(cell, "Metal2", x1 - 0.15, y - height / 2, x2 + 0.15, y + height / 2)
-            result["trunks"][net] = (x1, x2, y, height)
-        else:
-            rect(cell, "Metal1", x1, y0 - 0.9, x2, y0 - 0.6)
-            result["trunks"][net] = (x1, x2, y0 - 0.75, 0.3)
-    return result
+        y = level[net]
+        rect(cell, "Metal2", x1 - 0.15, y - height / 2, x2 + 0.15, y + height / 2)
+        row["trunks"][net] = (x1, x2, y, height)
+    return row
 
 
-def well(cell, row, left_extra=0.0):
-    """NWell and pSD over a PMOS row."""
-    rect(cell, "NWell", row["left"] - 0.31 - left_extra, row["bottom"] - 1.0, row["right"] + 0.31, row["top"] + 1.0)
-    rect(cell, "pSD", row["left"] - 0.18, row["bottom"] - 0.3, row["right"] + 0.18, row["top"] + 0.3)
+def well(cell, rows, left_extra=0.0, right_extra=0.0):
+    """NWell and pSD over PMOS rows."""
+    left = min(r["left"] for r in rows)
+    right = max(r["right"] for r in rows)
+    rect(cell, "NWell", left - 0.31 - left_extra, min(r["low"] for r in rows) - 0.6, right + 0.31 + right_extra,
+         max(r["high"] for r in rows) + 0.6)
+    for r in rows:
+        rect(cell, "pSD", r["left"] - 0.18, r["bottom"] - 0.3, r["right"] + 0.18, r["top"] + 0.3)
+
+
+def tap(cell, row, net, kind, side="left"):
+    """A tap as tall as the row beside it, on the trunk of its net."""
+    device = pcell(kind, w=1, l=row["top"] - row["bottom"])
+    x = row["left"] - 2.0 if side == "left" else row["right"] + 1.0
+    place(cell, device, x, row["bottom"])
+    x1, x2, y, height = row["trunks"][net]
+    rect(cell, "Metal2", min(x + 0.5, x1), y - height / 2, max(x + 0.5, x2), y + height / 2)
+    via(cell, "Metal1", "Metal2", x + 0.5, y)
+    return x
+
+
+# ROUTING CHANNEL
+class Channel:
+    """Vertical Metal3 lines, one per net, reached by Metal2 from the west and Metal4 from the east."""
+
+    def __init__(self, cell, x0, nets, pitch=1.0):
+        self.cell = cell
+        self.x = {net: x0 + number * pitch for number, net in enumerate(nets)}
+        self.points = {net: [] for net in nets}
+        self.segments = {"Metal2": [], "Metal4": []}
+
+    def join(self, net, x, y, layer, width=WIRE):
+        line = self.x[net]
+        wire(self.cell, layer, x, y, line, y, width)
+        via(self.cell, layer, "Metal3", line, y) if layer == "Metal2" else via(self.cell, "Metal3", layer, line, y)
+        self.points[net].append(y)
+        self.segments[layer].append((net, min(x, line) - 0.2, max(x, line) + 0.2, y - max(width, PAD) / 2, y + max(width, PAD) / 2))
+
+    def west(self, net, x, y, width=WIRE):
+        self.join(net, x, y, "Metal2", width)
+
+    def east(self, net, x, y):
+        self.join(net, x, y, "Metal4")
+
+    def finish(self, ports):
+        for layer, found in self.segments.items():
+            for number, one in enumerate(found):
+                for other in found[number + 1:]:
+                    if one[0] != other[0] and one[1] < other[2] and other[1] < one[2] \
+                            and one[3] - 0.25 < other[4] and other[3] - 0.25 < one[4]:
+                        raise ValueError(f"{layer} of {one[0]} and {other[0]} too close at y {one[3]:.2f}")
+        for net, points in self.points.items():
+            if points:
+                wire(self.cell, "Metal3", self.x[net], min(points), self.x[net], max(points))
+                if net in ports:
+                    label(self.cell, "Metal3", net, self.x[net], min(points))
+
+
+def gate_west(channel, row, net, number=0):
+    x1, x2, y = row["bars"][net][number]
+    via(channel.cell, "Metal1", "Metal2", x2 - 0.2, y)
+    channel.west(net, x2 - 0.2, y)
+
+
+def trunks_west(channel, row):
+    for net, (x1, x2, y, height) in row["trunks"].items():
+        channel.west(net, x2, y, min(height, 0.6))
+
+
+def stack_east(channel, net, x, y):
+    via(channel.cell, "Metal1", "Metal4", x, y)
+    channel.east(net, x, y)
+
+
+def heads(device, trans):
+    return sorted(shapes_of(device, "Metal1", trans), key=lambda b: (b.bottom, b.left))
+
+
+def resistor(cell, kind, width, length, x, y):
+    device = pcell(kind, w=width, l=length)
+    trans = place(cell, device, x, y)
+    return [b.center() for b in heads(device, trans)]
+
+
+def capacitor(cell, channel, width, length, x, y, top_net, bottom_net, top_y, bottom_y):
+    """MIM with its plates brought west: TopMetal1 down to an island, Metal5 by a tab."""
+    device = pcell("cmim", w=width, l=length)
+    place(cell, device, x, y)
+    plate = x - 0.6
+    island = plate - 1.5
+    rect(cell, "TopMetal1", island - TOP_PAD / 2, top_y - TOP_PAD / 2, x + 0.5, top_y + TOP_PAD / 2)
+    via(cell, "Metal4", "TopMetal1", island, top_y)
+    channel.east(top_net, island, top_y)
+    tab = plate - 1.0
+    rect(cell, "Metal5", tab - PAD / 2, bottom_y - 0.5, plate + 0.1, bottom_y + 0.5)
+    via(cell, "Metal4", "Metal5", tab, bottom_y)
+    channel.east(bottom_net, tab, bottom_y)
 
 
 # INTERSTAGE
@@ -185,37 +277,100 @@ def interstage():
     top = layout.create_cell("interstage")
     row = mos_row(top, "pmos", M4_W / M4_NG, M4_L,
                   [dict(ng=M4_NG, g="a", s="vdd", d="d", side="top")], 0, 0, ["vdd", "d"])
-
-    # well tie left of M4
-    tap = pcell("ntap1", w=1, l=M4_W / M4_NG)
-    tap_x = row["left"] - 2.0
-    place(top, tap, tap_x, 0)
-    well(top, row, left_extra=2.5)
-    x1, x2, y, height = row["trunks"]["vdd"]
-    rect(top, "Metal2", tap_x + 0.5, y - height / 2, x1, y + height / 2)
-    via(top, "Metal1", "Metal2", tap_x + 0.5, y)
+    tap_x = tap(top, row, "vdd", "ntap1")
+    well(top, [row], left_extra=row["left"] - tap_x + 0.5)
 
     # R4 beside M4, d end at the bottom
-    resistor = pcell("rsil", w=R4_W, l=R4_L)
-    r_x = row["right"] + 3.0
-    trans = place(top, resistor, r_x, 0)
-    heads = shapes_of(resistor, "Metal1", trans)
-    low, high = heads[0], heads[-1]
+    low, high = resistor(top, "rsil", R4_W, R4_L, row["right"] + 3.0, 0)
     x1, x2, y, height = row["trunks"]["d"]
-    rect(top, "Metal2", x2, y - height / 2, low.center().x, y + height / 2)
-    wire(top, "Metal2", low.center().x, y, low.center().x, low.center().y)
-    via(top, "Metal1", "Metal2", low.center().x, low.center().y)
+    rect(top, "Metal2", x2, y - height / 2, low.x, y + height / 2)
+    wire(top, "Metal2", low.x, y, low.x, low.y)
+    via(top, "Metal1", "Metal2", low.x, low.y)
 
     # substrate tie at the vss end
-    sub = pcell("ptap1", w=1, l=1)
-    place(top, sub, high.center().x - 0.5, high.top + 0.6)
-    rect(top, "Metal1", high.center().x - 0.2, high.bottom, high.center().x + 0.2, high.top + 1.0)
+    place(top, pcell("ptap1", w=1, l=1), high.x - 0.5, high.y + 0.7)
+    rect(top, "Metal1", high.x - 0.2, high.y, high.x + 0.2, high.y + 1.2)
 
     gate = row["bars"]["a"][0]
     label(top, "Metal1", "a", gate[0] + 0.3, gate[2])
-    label(top, "Metal2", "d", low.center().x, y)
+    label(top, "Metal2", "d", low.x, y)
     label(top, "Metal2", "vdd", tap_x + 0.5, row["trunks"]["vdd"][2])
-    label(top, "Metal1", "vss", high.center().x, high.top + 1.1)
+    label(top, "Metal1", "vss", high.x, high.y + 1.2)
+    return top
+
+
+# RGC_INPUT
+def rgc_input():
+    top = layout.create_cell("rgc_input")
+
+    # M1 and M2 interleaved, dummies at the ends
+    dummy = dict(ng=DUMMY_NG, g="vss", s="vss", d="vss", side="top", tie=True)
+    booster = dict(ng=M1_NG // MAIN_GROUPS, g="gb", s="vss", d="g2", side="top")
+    cascode = dict(ng=M2_NG // (MAIN_GROUPS - 1), g="g2", s="in", d="a", side="bottom")
+    groups = [booster, cascode] * (MAIN_GROUPS - 1) + [booster]
+    main = mos_row(top, "nmos", M1_W / M1_NG, M1_L, [dummy] + groups + [dummy], 0, 0, ["vss", "in", "g2", "a"])
+    tap(top, main, "vss", "ptap1")
+    tap(top, main, "vss", "ptap1", "right")
+
+    # input sink
+    y = main["high"] + 2.0
+    unit = dict(ng=1, g="nsf", s="vss", d="in", side="top")
+    dummy = dict(ng=1, g="vss", s="vss", d="vss", side="top", tie=True)
+    sink = mos_row(top, "nmos", SINK_W, SINK_L, [dummy] + [unit] * SINKS + [dummy], 0, y, ["vss", "in"])
+    tap(top, sink, "vss", "ptap1")
+    tap(top, sink, "vss", "ptap1", "right")
+
+    # node-a source and clamp in one well
+    y = sink["high"] + 3.0
+    unit = dict(ng=1, g="psf", s="vdd", d="a", side="top")
+    dummy = dict(ng=1, g="vdd", s="vdd", d="vdd", side="top", tie=True)
+    source = mos_row(top, "pmos", SOURCE_W, SOURCE_L, [dummy] + [unit] * SOURCES + [dummy], 0, y, ["vdd", "a"])
+    tap_x = tap(top, source, "vdd", "ntap1")
+    tap(top, source, "vdd", "ntap1", "right")
+    y = source["high"] + 1.5
+    clamp = mos_row(top, "pmos", MCL_W / MCL_NG, MCL_L, [dict(ng=MCL_NG, g="g2", s="in", d="vss", side="top")],
+                    0, y, ["in", "vss"])
+    well(top, [source, clamp], left_extra=source["left"] - tap_x + 0.5, right_extra=2.5)
+
+    # channel
+    rows = [main, sink, source, clamp]
+    nets = ["in", "a", "g2", "vss", "vdd", "gb", "nsf", "psf", "nsnk", "psrc", "vbst"]
+    channel = Channel(top, max(r["right"] for r in rows) + 4.0, nets)
+    for row in rows:
+        trunks_west(channel, row)
+    gate_west(channel, main, "gb")
+    gate_west(channel, main, "g2")
+    gate_west(channel, sink, "nsf")
+    gate_west(channel, source, "psf")
+    gate_west(channel, clamp, "g2")
+
+    # resistors, each end on its own Metal4 track
+    x = channel.x[nets[-1]] + 2.0
+    low, high = resistor(top, "rsil", R1_W, R1_L, x, 0)
+    stack_east(channel, "g2", low.x, low.y)
+    stack_east(channel, "vdd", high.x, high.y)
+    x += R1_W + 2.5
+    low, high = resistor(top, "rhigh", RB_W, RB_L, x, 1.5)
+    stack_east(channel, "gb", low.x, low.y)
+    stack_east(channel, "vbst", high.x, high.y)
+    low, high = resistor(top, "rhigh", RF_W, RF_L, x, RB_L + 5.0)
+    stack_east(channel, "nsnk", low.x, low.y)
+    stack_east(channel, "nsf", high.x, high.y)
+    x += RB_W + 2.5
+    low, high = resistor(top, "rhigh", RF_W, RF_L, x, 3.0)
+    stack_east(channel, "psrc", low.x, low.y)
+    stack_east(channel, "psf", high.x, high.y)
+
+    # capacitors stacked, plates west
+    x += RF_W + 5.0
+    y = 0.6
+    capacitor(top, channel, CC_W, CC_L, x, y, "in", "gb", y + CC_L * 0.6, y + CC_L * 0.2)
+    y += CC_L + 4.0
+    capacitor(top, channel, CF_W, CF_L, x, y, "nsf", "vss", y + CF_L * 0.3, y + CF_L * 0.6)
+    y += CF_L + 4.0
+    capacitor(top, channel, CF_W, CF_L, x, y, "psf", "vdd", y + CF_L * 0.3, y + CF_L * 0.6)
+
+    channel.finish(["in", "a", "vbst", "nsnk", "psrc", "vdd", "vss"])
     return top
 
 
@@ -226,5 +381,5 @@ def write(top):
     layout.write(f"build/{top.name}.gds", options)
 
 
-for block in (interstage,):
+for block in (rgc_input, interstage):
     write(block())
