@@ -19,6 +19,18 @@ RF_W, RF_L = 0.5, 37
 CC_W, CC_L = 44, 44
 CF_W, CF_L = 26, 26
 
+# TRIM_ARRAY SIZES
+UNIT_HIGH_W, UNIT_HIGH_L = 2.1, 0.62  # rhigh part of a unit
+UNIT_SIL_W, UNIT_SIL_L = 0.5, 39.5    # rsil part of a unit
+LEGS = {"fixed": 2, "leg8": 4, "leg4": 8, "leg2": 16, "leg1": 32}  # units per leg
+SWITCH_N = {"leg8": (24, 8), "leg4": (12, 4), "leg2": (6, 2), "leg1": (3, 1)}  # width, fingers
+SWITCH_P = {"leg8": (15.6, 12), "leg4": (7.8, 6), "leg2": (3.9, 3), "leg1": (1.95, 3)}
+INVERT_N_W, INVERT_P_W, SWITCH_L = 0.5, 1, 0.13
+BITS = {"leg8": "t3", "leg4": "t2", "leg2": "t1", "leg1": "t0"}
+DAMP_W, DAMP_L = 1.2, 1.2
+COLUMN_PITCH = 3.0                    # rhigh implants need 0.42 um between units
+TRACK_PITCH = 0.7
+
 # LAYERS
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -106,11 +118,12 @@ def bbox(device):
 
 
 # TRANSISTOR ROWS
-def mos_row(cell, kind, width, length, groups, x0, y0, trunks):
+def mos_row(cell, kind, width, length, groups, x0, y0, trunks, below=()):
     """Groups of fingers side by side, gates strapped above or below, S and D on Metal2 trunks.
 
     Each group is a dict with ng, g, s, d, side ("top" or "bottom") and tie, which joins
-    the gate to the first source strip for a dummy."""
+    the gate to the first source strip for a dummy. Nets in below are collected on a
+    Metal1 bar under the row, which needs every gate on top."""
     x = x0
     strips = []
     runs = {"top": [], "bottom": []}
@@ -151,13 +164,19 @@ def mos_row(cell, kind, width, length, groups, x0, y0, trunks):
 
     # source and drain trunks
     pitch = width / len(trunks)
-    height = min(1.0, pitch - 0.3)
+    height = min(1.0, pitch - 0.3) if len(trunks) > 1 else min(1.0, max(0.3, width - 0.2))
     assert height >= 0.3, "row too narrow for its trunks"
+    assert not (below and runs["bottom"]), "a bus below needs every gate on top"
     level = {net: y0 + pitch * (number + 0.5) for number, net in enumerate(trunks)}
     spans = {}
     for strip, net in strips:
-        y = level[net]
         centre = strip.center().x
+        if net in below:
+            rect(cell, "Metal1", strip.left, y0 - 0.6, strip.right, y0)
+            low, high = spans.get(net, (centre, centre))
+            spans[net] = (min(low, centre), max(high, centre))
+            continue
+        y = level[net]
         vias = max(1, int((height - 0.1 + 0.22) / 0.41))
         rect(cell, "Metal1", centre - 0.105, y - height / 2, centre + 0.105, y + height / 2)
         for number in range(vias):
@@ -165,8 +184,13 @@ def mos_row(cell, kind, width, length, groups, x0, y0, trunks):
         low, high = spans.get(net, (centre, centre))
         spans[net] = (min(low, centre), max(high, centre))
     row = {"bars": bars, "trunks": {}, "left": x0, "right": x - GAP, "bottom": y0, "top": y0 + width,
-           "low": y0 - (0.58 if runs["bottom"] else 0.3), "high": y0 + width + (0.58 if runs["top"] else 0.3)}
+           "low": y0 - (0.58 if runs["bottom"] else 1.0 if below else 0.3),
+           "high": y0 + width + (0.58 if runs["top"] else 0.3)}
     for net, (x1, x2) in spans.items():
+        if net in below:
+            rect(cell, "Metal1", x1 - 0.15, y0 - 0.9, x2 + 0.15, y0 - 0.6)
+            row["trunks"][net] = (x1, x2, y0 - 0.75, 0.3)
+            continue
         y = level[net]
         rect(cell, "Metal2", x1 - 0.15, y - height / 2, x2 + 0.15, y + height / 2)
         row["trunks"][net] = (x1, x2, y, height)
@@ -189,6 +213,10 @@ def tap(cell, row, net, kind, side="left"):
     x = row["left"] - 2.0 if side == "left" else row["right"] + 1.0
     place(cell, device, x, row["bottom"])
     x1, x2, y, height = row["trunks"][net]
+    if y < row["bottom"]:
+        rect(cell, "Metal1", min(x + 0.5, x1), y - height / 2, max(x + 0.5, x2), y + height / 2)
+        rect(cell, "Metal1", x + 0.35, y, x + 0.65, row["bottom"] + 0.5)
+        return x
     rect(cell, "Metal2", min(x + 0.5, x1), y - height / 2, max(x + 0.5, x2), y + height / 2)
     via(cell, "Metal1", "Metal2", x + 0.5, y)
     return x
@@ -222,7 +250,7 @@ class Channel:
             for number, one in enumerate(found):
                 for other in found[number + 1:]:
                     if one[0] != other[0] and one[1] < other[2] and other[1] < one[2] \
-                            and one[3] - 0.25 < other[4] and other[3] - 0.25 < one[4]:
+                            and one[3] - 0.209 < other[4] and other[3] - 0.209 < one[4]:
                         raise ValueError(f"{layer} of {one[0]} and {other[0]} too close at y {one[3]:.2f}")
         for net, points in self.points.items():
             if points:
@@ -240,6 +268,21 @@ def gate_west(channel, row, net, number=0):
 def trunks_west(channel, row):
     for net, (x1, x2, y, height) in row["trunks"].items():
         channel.west(net, x2, y, min(height, 0.6))
+
+
+def row_east(channel, row):
+    """Trunks, buses and gate bars of a row east of the channel, each up to Metal4."""
+    for net, (x1, x2, y, height) in row["trunks"].items():
+        via(channel.cell, "Metal1" if y < row["bottom"] else "Metal2", "Metal4", x1, y)
+        channel.east(net, x1, y)
+    # Bars in line would meet on Metal4, so each after the first rises on Metal3.
+    bars = sorted((bar, net) for net, found in row["bars"].items() for bar in found)
+    for number, ((x1, x2, y), net) in enumerate(bars):
+        rise = number * TRACK_PITCH * (1 if y > row["top"] else -1)
+        via(channel.cell, "Metal1", "Metal3", x1 + 0.2, y)
+        wire(channel.cell, "Metal3", x1 + 0.2, y, x1 + 0.2, y + rise)
+        via(channel.cell, "Metal3", "Metal4", x1 + 0.2, y + rise)
+        channel.east(net, x1 + 0.2, y + rise)
 
 
 def stack_east(channel, net, x, y):
@@ -263,10 +306,13 @@ def capacitor(cell, channel, width, length, x, y, top_net, bottom_net, top_y, bo
     place(cell, device, x, y)
     plate = x - 0.6
     island = plate - 1.5
+    if min(width, length) < TOP_PAD:
+        grow = (TOP_PAD - min(width, length)) / 2
+        rect(cell, "TopMetal1", x - grow, y - grow, x + width + grow, y + length + grow)
     rect(cell, "TopMetal1", island - TOP_PAD / 2, top_y - TOP_PAD / 2, x + 0.5, top_y + TOP_PAD / 2)
     via(cell, "Metal4", "TopMetal1", island, top_y)
     channel.east(top_net, island, top_y)
-    tab = plate - 1.0
+    tab = plate - 0.8
     rect(cell, "Metal5", tab - PAD / 2, bottom_y - 0.5, plate + 0.1, bottom_y + 0.5)
     via(cell, "Metal4", "Metal5", tab, bottom_y)
     channel.east(bottom_net, tab, bottom_y)
@@ -374,6 +420,124 @@ def rgc_input():
     return top
 
 
+# TRIM_ARRAY
+def trim_array():
+    top = layout.create_cell("trim_array")
+    legs = list(LEGS)
+    switched = [leg for leg in legs if leg in SWITCH_N]
+    output = {leg: f"{leg}_mid" for leg in switched} | {"fixed": "d"}
+    enable = {leg: "enable" + leg[3:] for leg in switched}
+
+    # Column k+1 goes to the leg of its lowest set bit, which interleaves the legs
+    # symmetrically; the middle column and both ends are dummies.
+    order = ["leg1", "leg2", "leg4", "leg8", "fixed"]
+    columns = [None] + [order[(k & -k).bit_length() - 1] if (k & -k) < 32 else None for k in range(1, 64)] + [None]
+    where = {leg: [k for k, owner in enumerate(columns) if owner == leg] for leg in legs}
+    assert all(len(where[leg]) == LEGS[leg] for leg in legs)
+
+    def column_x(k):
+        return k * COLUMN_PITCH + COLUMN_PITCH / 2
+
+    # track heights, the rhigh straps above the rsil straps in the middle channel
+    bottom_tracks = {leg: -1.0 - number * TRACK_PITCH for number, leg in enumerate(legs)}
+    middle = [output[leg] for leg in legs] + [f"{leg}_s" for leg in switched] + [f"{leg}_h" for leg in switched] + ["a"]
+    middle_tracks = {name: UNIT_SIL_L + 1.0 + number * TRACK_PITCH for number, name in enumerate(middle)}
+    high_y = max(middle_tracks.values()) + 1.0
+    top_tracks = {leg: high_y + UNIT_HIGH_L + 1.0 + number * TRACK_PITCH for number, leg in enumerate(legs)}
+
+    heads_at = {}
+    for k, owner in enumerate(columns):
+        x = column_x(k)
+        sil = resistor(top, "rsil", UNIT_SIL_W, UNIT_SIL_L, x - UNIT_SIL_W / 2, 0)
+        high = resistor(top, "rhigh", UNIT_HIGH_W, UNIT_HIGH_L, x - UNIT_HIGH_W / 2, high_y)
+        heads_at[k] = {"sil_low": sil[0].y, "sil_high": sil[1].y, "high_low": high[0].y, "high_high": high[1].y}
+        if owner is None:
+            wire(top, "Metal1", x, sil[0].y, x, high[1].y)
+
+    channel_x = len(columns) * COLUMN_PITCH + 2.0
+    nets = ["a", "d"] + [output[leg] for leg in switched] + [enable[leg] for leg in switched] \
+        + [BITS[leg] for leg in switched] + ["vdd", "vss"]
+    channel = Channel(top, channel_x, nets)
+
+    def riser(k, head, y):
+        x = column_x(k)
+        wire(top, "Metal1", x, heads_at[k][head], x, y)
+        via(top, "Metal1", "Metal2", x, y)
+
+    def strap(name, first, second, head, y):
+        riser(first, head, y)
+        riser(second, head, y)
+        x1, x2 = sorted((column_x(first), column_x(second)))
+        wire(top, "Metal2", x1, y, x2, y)
+        channel.segments["Metal2"].append((name, x1 - 0.2, x2 + 0.2, y - PAD / 2, y + PAD / 2))
+
+    # LEG STRINGS
+    # h1 to hN run left to right and s1 to sN right to left, so hN and s1 share a column.
+    for leg in legs:
+        cols = where[leg]
+        count = len(cols)
+        high_col = {j: cols[j - 1] for j in range(1, count + 1)}
+        sil_col = {j: cols[count - j] for j in range(1, count + 1)}
+        riser(high_col[1], "high_low", middle_tracks["a"])
+        for j in range(1, count, 2):
+            strap(f"{leg}_t{j}", high_col[j], high_col[j + 1], "high_high", top_tracks[leg])
+            strap(f"{leg}_b{j}", sil_col[j], sil_col[j + 1], "sil_low", bottom_tracks[leg])
+        for j in range(2, count - 1, 2):
+            strap(f"{leg}_h{j}", high_col[j], high_col[j + 1], "high_low", middle_tracks[f"{leg}_h"])
+            strap(f"{leg}_s{j}", sil_col[j], sil_col[j + 1], "sil_high", middle_tracks[f"{leg}_s"])
+        last = high_col[count]
+        wire(top, "Metal1", column_x(last), heads_at[last]["high_low"], column_x(last), heads_at[last]["sil_high"])
+        riser(sil_col[count], "sil_high", middle_tracks[output[leg]])
+        channel.west(output[leg], column_x(sil_col[count]), middle_tracks[output[leg]])
+    channel.west("a", column_x(min(where[leg][0] for leg in legs)), middle_tracks["a"])
+
+    # SWITCHES AND INVERTERS
+    x = channel_x + len(nets) - 1 + 3.0
+    y = -4.0
+    nmos_rows = []
+    for leg in reversed(switched):
+        row = mos_row(top, "nmos", INVERT_N_W, SWITCH_L, [dict(ng=1, g=BITS[leg], s="vss", d=enable[leg])],
+                      x, y, [enable[leg]], below=["vss"])
+        tap(top, row, "vss", "ptap1")
+        nmos_rows.append(row)
+        y = row["high"] + 1.6
+    groups = []
+    for leg in switched:
+        width, fingers = SWITCH_N[leg]
+        groups.append(dict(ng=fingers, g=enable[leg], s=output[leg], d="d"))
+    width, fingers = SWITCH_N[switched[0]]
+    row = mos_row(top, "nmos", width / fingers, SWITCH_L, groups, x, y, ["d"] + [output[leg] for leg in switched])
+    nmos_rows.append(row)
+    y = row["high"] + len(switched) * TRACK_PITCH + 2.0
+
+    pmos_rows = []
+    for leg in reversed(switched):
+        width, fingers = SWITCH_P[leg]
+        group = [dict(ng=fingers, g=BITS[leg], s=output[leg], d="d")]
+        if width / fingers < 1.2:
+            row = mos_row(top, "pmos", width / fingers, SWITCH_L, group, x, y + 1.0, ["d"], below=[output[leg]])
+        else:
+            row = mos_row(top, "pmos", width / fingers, SWITCH_L, group, x, y, ["d", output[leg]])
+        pmos_rows.append(row)
+        y = row["high"] + 1.6
+    for leg in switched:
+        row = mos_row(top, "pmos", INVERT_P_W, SWITCH_L, [dict(ng=1, g=BITS[leg], s="vdd", d=enable[leg])],
+                      x, y, [enable[leg]], below=["vdd"])
+        tap_x = tap(top, row, "vdd", "ntap1")
+        pmos_rows.append(row)
+        y = row["high"] + 1.6
+    well(top, pmos_rows, left_extra=x - tap_x + 0.5)
+    for row in nmos_rows + pmos_rows:
+        row_east(channel, row)
+
+    # damping capacitor above the switches
+    y += 1.0
+    capacitor(top, channel, DAMP_W, DAMP_L, x + 2.0, y, "a", "d", y + DAMP_L / 2, y - 0.6)
+
+    channel.finish(["a", "d", "t0", "t1", "t2", "t3", "vdd", "vss"])
+    return top
+
+
 def write(top):
     os.makedirs("build", exist_ok=True)
     options = pya.SaveLayoutOptions()
@@ -381,5 +545,5 @@ def write(top):
     layout.write(f"build/{top.name}.gds", options)
 
 
-for block in (rgc_input, interstage):
+for block in (rgc_input, interstage, trim_array):
     write(block())
