@@ -37,3 +37,8 @@ layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS) &: layout/core.py
 	klayout -zz -r layout/core.py
+
+layout-png: doc/core_layout.png
+
+doc/core_layout.png: layout/plot.py $(LAYOUT_GDS)
+	klayout -zz -r layout/plot.py
