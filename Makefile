@@ -15,7 +15,7 @@ test: test-own signoff
 test-own: test-rtl cosim-test
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: cosim
+signoff: cosim layout
 	@set -e; for config in $(CONFIGS); do echo "== $$config"; signoff run $$config; done
 
 # Level table and saturation margins, recorded in doc/operating_point.txt.

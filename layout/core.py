@@ -28,7 +28,7 @@ SWITCH_P = {"leg8": (15.6, 12), "leg4": (7.8, 6), "leg2": (3.9, 3), "leg1": (1.9
 INVERT_N_W, INVERT_P_W, SWITCH_L = 0.5, 1, 0.13
 BITS = {"leg8": "t3", "leg4": "t2", "leg2": "t1", "leg1": "t0"}
 DAMP_W, DAMP_L = 1.2, 1.2
-COLUMN_PITCH = 3.0                    # rhigh implants need 0.42 um between units
+COLUMN_PITCH = UNIT_HIGH_W + 0.9      # rhigh implants need 0.42 um between units
 TRACK_PITCH = 0.7
 
 # LAYERS
@@ -102,8 +102,8 @@ def pcell(name, **params):
     return pcells[key]
 
 
-def place(cell, device, x, y, rotation=0):
-    trans = pya.DCplxTrans(1, rotation, False, snap(x), snap(y))
+def place(cell, device, x, y):
+    trans = pya.DCplxTrans(1, 0, False, snap(x), snap(y))
     cell.insert(pya.DCellInstArray(device.cell_index(), trans))
     return trans
 
@@ -259,8 +259,8 @@ class Channel:
                     label(self.cell, "Metal3", net, self.x[net], min(points))
 
 
-def gate_west(channel, row, net, number=0):
-    x1, x2, y = row["bars"][net][number]
+def gate_west(channel, row, net):
+    x1, x2, y = row["bars"][net][0]
     via(channel.cell, "Metal1", "Metal2", x2 - 0.2, y)
     channel.west(net, x2 - 0.2, y)
 
@@ -350,6 +350,8 @@ def rgc_input():
     top = layout.create_cell("rgc_input")
 
     # M1 and M2 interleaved, dummies at the ends
+    assert M1_NG % MAIN_GROUPS == 0 and M2_NG % (MAIN_GROUPS - 1) == 0
+    assert M1_W / M1_NG == M2_W / M2_NG, "M1 and M2 share one row, so their fingers must match"
     dummy = dict(ng=DUMMY_NG, g="vss", s="vss", d="vss", side="top", tie=True)
     booster = dict(ng=M1_NG // MAIN_GROUPS, g="gb", s="vss", d="g2", side="top")
     cascode = dict(ng=M2_NG // (MAIN_GROUPS - 1), g="g2", s="in", d="a", side="bottom")
@@ -501,6 +503,7 @@ def trim_array():
         tap(top, row, "vss", "ptap1")
         nmos_rows.append(row)
         y = row["high"] + 1.6
+    assert len({width / fingers for width, fingers in SWITCH_N.values()}) == 1
     groups = []
     for leg in switched:
         width, fingers = SWITCH_N[leg]
@@ -514,7 +517,7 @@ def trim_array():
     for leg in reversed(switched):
         width, fingers = SWITCH_P[leg]
         group = [dict(ng=fingers, g=BITS[leg], s=output[leg], d="d")]
-        if width / fingers < 1.2:
+        if width / fingers < 1.2:  # too narrow for two trunks
             row = mos_row(top, "pmos", width / fingers, SWITCH_L, group, x, y + 1.0, ["d"], below=[output[leg]])
         else:
             row = mos_row(top, "pmos", width / fingers, SWITCH_L, group, x, y, ["d", output[leg]])

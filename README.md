@@ -2,7 +2,7 @@
 
 atrgc13 is a hard-macro optical front end for a pulsed time-of-flight receiver on IHP SG13G2. A regulated-cascode input takes the photodiode current at low impedance, a shunt-feedback inter-stage sets the transimpedance through a 4-bit trim array, and two common-source stages and a source follower drive the pulse into a 150 fF comparator input. It holds 68 dBohm after production trim from 1.08 V to 1.32 V and -40 C to 125 C. The production trim forces two DC test currents, reads the output step and picks the code with a successive-approximation search written in SystemVerilog, which runs against the transistors in ngspice through d_cosim.
 
-This is the first cut at the typical corner: every block is transistors, the search runs in the loop, and every transistor row of the specification has its bench. Nothing is drawn yet.
+This is the first cut at the typical corner: every block is transistors, the search runs in the loop, and every transistor row of the specification has its bench. rgc_input, interstage and trim_array are drawn, and the other blocks are not yet.
 
 ## Block diagram
 
@@ -61,6 +61,18 @@ The bandwidth at the found code misses at slow_hot (657 MHz at code 11), and cod
 
 The model, the logic bench, the flow and the layout are not built yet, so their rows are open. signoff/pending lists every open item with its reason, the record "Bandwidth attempts" in runs/ gives the three attempts on the bandwidth row, and the operating-point record in doc/ holds the level table.
 
+## Layout
+
+rgc_input, interstage and trim_array are drawn from the kit's PCells by one KLayout script, layout/core.py, which writes build/{cell}.gds. Each block has its own analog configuration in signoff/, which runs KLayout DRC, Magic extraction and LVS, and then one row on the extracted netlist at typ, slow_hot and fast_cold. The schematics of these three blocks no longer carry estimated wire loads. The models configuration atrgc13 still simulates their schematics, because it does not name their layouts yet.
+
+| Block | Size (um) | Row | Limit | Worst, extracted | Corner |
+|---|---|---|---|---|---|
+| rgc_input | 113 x 106 | input impedance at 10 MHz | 130 ohm or less | 112.5 ohm | slow_hot |
+| interstage | 14 x 100 | open-loop gain from a to d at 10 MHz | 13 dB or more | 13.87 dB | slow_hot |
+| trim_array | 225 x 60 | range up and down from code 8 | 2.4 dB or more | 2.403 dB (down) | slow_hot |
+
+The down range of trim_array is 2.403 dB at slow_hot on the schematic too, so the row holds by 3 mdB. M1 and M2 share one row of 4 um fingers, interleaved in groups of 4 and 5 with dummies at both ends. The trim units sit in 65 columns, with the legs interleaved by the lowest set bit of the column number and dummies at both ends and in the middle. doc/core_layout.png shows the three blocks.
+
 ## Use
 
 ```
@@ -68,7 +80,7 @@ make          # the main bench (power-up, trim search, 20 uA pulses) at typ
 make test     # own tests, then signoff run on each configuration in signoff/
 ```
 
-`make op-record` rewrites the operating-point record and `make plots` the curves in doc/ (it needs matplotlib).
+`make layout` draws the three blocks into build/, and `make layout-png` redraws doc/core_layout.png. `make op-record` rewrites the operating-point record and `make plots` the curves in doc/ (it needs matplotlib).
 
 The project needs the sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off; today the runs end in SIGNOFF OPEN, because the items in signoff/pending are open. It also needs ngspice 45 with d_cosim and Icarus Verilog 13, and the IHP SG13G2 kit under `PDK_ROOT`.
 
@@ -76,6 +88,7 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 
 - cells/: one subcircuit a file, with the reason for each size beside the device
 - rtl/: trim_search and its d_cosim wrapper
-- benches/: main, trim, overload, op and bias benches, the tester shared by main and trim, and the trim array's own deck
-- tests/: unit tests of the trim bench's measurements, the Icarus unit test and co-simulation deck of the search, and the planted fault
+- benches/: main, trim, overload, op and bias benches, the tester shared by main and trim, the trim array's own deck, and one deck for each drawn block
+- layout/: the layout script of the drawn blocks and the generator of their picture
+- tests/: unit tests of the trim bench's measurements, the Icarus unit test and co-simulation deck of the search, and the planted faults
 - doc/: design review, design notes, operating point and curves
