@@ -430,8 +430,8 @@ def trim_array():
     output = {leg: f"{leg}_mid" for leg in switched} | {"fixed": "d"}
     enable = {leg: "enable" + leg[3:] for leg in switched}
 
-    # Column k+1 goes to the leg of its lowest set bit, which interleaves the legs
-    # symmetrically; the middle column and both ends are dummies.
+    # Column k goes to the leg of the lowest set bit of k, which interleaves the legs
+    # symmetrically. The middle column and both ends are dummies.
     order = ["leg1", "leg2", "leg4", "leg8", "fixed"]
     columns = [None] + [order[(k & -k).bit_length() - 1] if (k & -k) < 32 else None for k in range(1, 64)] + [None]
     where = {leg: [k for k, owner in enumerate(columns) if owner == leg] for leg in legs}
