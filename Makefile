@@ -1,7 +1,7 @@
 ROOT := $(CURDIR)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main test test-own signoff op-record plots crossings
+.PHONY: all main test test-own signoff op-record plots crossings layout layout-png
 
 all: main
 
@@ -16,7 +16,7 @@ test: test-own signoff
 test-own: test-rtl cosim-test
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: cosim
+signoff: cosim layout
 	@set -e; for config in $(CONFIGS); do echo "== $$config"; signoff run $$config; done
 
 # Level table and saturation margins, recorded in doc/operating_point.txt.
@@ -30,3 +30,19 @@ plots:
 # Every bench at the crossings, outside CI; rewrites runs/crossings.txt.
 crossings: cosim
 	benches/crossings.sh
+
+# LAYOUT
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+LAYOUT_GDS := build/rgc_input.gds build/interstage.gds build/trim_array.gds
+
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/core.py
+	klayout -zz -r layout/core.py
+
+layout-png: doc/core_layout.png
+
+doc/core_layout.png: layout/plot.py $(LAYOUT_GDS)
+	klayout -zz -r layout/plot.py

@@ -58,9 +58,4 @@ XMp9 a psf ps9 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
 XRd10 vdd ps10 vss rhigh w=0.5u l=2.6u
 XMp10 a psf ps10 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
 
-* WIRE LOADS
-XCw1 g2 vss cparasitic c=15f ; M1, M2, clamp gates
-XCw2 gb vss cparasitic c=10f
-XCw3 in vss cparasitic c=20f ; pad to M2 source and sink row
-XCw4 a vss cparasitic c=10f
 .ends
