@@ -75,3 +75,127 @@ it. A later reading of the plan added the case at the end of the table.
      - rows m4_headroom and m2_headroom of the project's own configuration
        atrgc13_own (op bench at the four corners and both skewed corners at
        -40 C)
+
+Review of the first cut
+-----------------------
+
+The first cut was read and simulated by one reviewer who had no part in it.
+Its findings, with what we changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - rhigh's spread and -2300 ppm/K were uncompensated, so at 1.08 V, 125 C
+       with low resistors code 15 reached only 65 dBohm, and at ff, 1.32 V,
+       -40 C with high resistors code 0 gave 69.4 dBohm.
+     - blocks zt_trimmed and pulse at crossings
+     - Every array leg is a string of units of rhigh and rsil in series (about
+       45% and 55% by resistance). The code-8 value at tt now moves 0.1 dB
+       from -40 C to 125 C.
+     - trim and main benches at the crossings (runs/crossings.txt, make
+       crossings); zt_trimmed at the four corners
+   * - 11
+     - One production trim did not hold over temperature: code 8 gave 64.9
+       dBohm at 125 C and 69.5 at -40 C.
+     - blocks holding 68 dBohm after production trim
+     - The compensation of case 10. The trim bench runs the search at 27 C and
+       1.2 V on the corner's process and resistors and holds that code.
+     - row zt_held and zt_held_mismatch of atrgc13_own, at every corner and
+       crossing of that configuration
+   * - 12
+     - M2 had 17 to 25 mV of margin with fast NMOS and slow PMOS at 1.08 V,
+       125 C, and less at the 25 uA test current.
+     - blocks m2_headroom
+     - R1 from 365 Ohm to 435 Ohm, so I1 R1 rose by about 55 mV. The input
+       sink keeps 77 mV at ss, 1.08 V, -40 C.
+     - row m2_headroom at every corner of atrgc13_own, at dark and at 25 uA
+   * - 13
+     - Noise had no margin at hot corners with low resistors (380 nA at ss,
+       125 C, bcs).
+     - blocks noise at crossings
+     - The compensation restores the trimmed feedback resistance. The node-a
+       source units got 8 kOhm of degeneration each.
+     - noise_na of the trim bench at the hot crossings (runs/crossings.txt);
+       row noise at slow_hot
+   * - 14
+     - The tester's comparison was centred on the DC step, which reads 0.2 to
+       0.4 dB above the 10 MHz value.
+     - costs margin
+     - The threshold is 54.9 mV, which aims the 10 MHz value at 68.3 dBohm,
+       the middle of the spread a held code shows between 1.08 V and 1.32 V.
+     - rows zt_trimmed, zt_held
+   * - 15
+     - The bandwidth is lost at node d and by the end-code transimpedance.
+     - blocks bandwidth
+     - Zero across cs2's degeneration and a quieter node-a source (attempt 5
+       in runs/bandwidth.rst). Still open, see signoff/pending.
+     - row bandwidth at every corner, extracted
+   * - 16
+     - The search raises done on an out-of-range result.
+     - costs test coverage
+     - Not built yet (the final check trial and out-of-range output belong to
+       the logic work).
+     - signoff/pending, logic-bench
+   * - 17
+     - `make` alone built only the co-simulation image.
+     - blocks the README's main command
+     - rtl/Makefile.inc is included after the target all.
+     - .ci/run runs `make` in its clean clone
+   * - 18
+     - The bias replica loop's stability was claimed but not measured.
+     - costs sign-off
+     - The bias bench steps 1 uA into vbst and measures the overshoot.
+     - row bias_loop of atrgc13_own at every corner
+   * - 19
+     - The README claimed 68 dBohm over supply and temperature, which no run
+       showed.
+     - costs trust
+     - The README states only what a named run shows.
+     - zt_held
+
+Review of the revised plan
+--------------------------
+
+The changes above (array legs, R1, node-a degeneration, the zero in cs2, the
+tester threshold) were read by one reviewer who had no part in them, from the
+specification and a note of the changes alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - With the gates at d, every leg that is off hangs its rsil from node a.
+       At code 15 the off legs put about 60 fF and 218 uS on a at 700 MHz
+       (worst-case resistors, 125 C), a loss of about 1 dB by hand.
+     - blocks bandwidth
+     - None in this round. The whole macro lost 5.5% of bandwidth at code 15
+       against rhigh-only legs. Compensating in a later stage instead would
+       let the search at hot corners pick a lower feedback resistance, which
+       raises noise.
+     - row bandwidth; runs/bandwidth.rst
+   * - 21
+     - The range is 3.15 dB up and 2.59 dB down by hand, wider up than the
+       plan's 3.0 dB.
+     - costs margin
+     - None. The array alone already has only 2.19 to 2.45 dB down at the cold
+       skewed corners, so the range cannot be narrowed without larger gates
+       on d.
+     - rows trim_range, array_range_up, array_range_down
+   * - 22
+     - The zero in cs2 lifts the response at 1 to 2 GHz, where most of the
+       noise sits, and figures at code 8 hide the noise at the found code.
+     - costs margin
+     - The trim bench reports noise at the found code. The zero is 0.5 pF
+       rather than the 0.7 pF that gave 373 nA at tt, 125 C.
+     - row noise at slow_hot; noise_na at the hot crossings

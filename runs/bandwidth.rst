@@ -60,3 +60,74 @@ at 150 um) changed the bandwidth by under 3%, a second sink under R4 by under
 3%, a larger R1 (gm1 R1) by 4% to 6%, and a 70 um M4 by 1%. The three poles
 (input, inter-stage, later stages) sit within a factor of two of each other,
 so no single change closes the row.
+
+Attempts after the first cut's review
+-------------------------------------
+
+The review of the first cut asked for 770 MHz on the schematic at codes found,
+0 and 15 at every corner, and 330 nA or less at slow_hot and the hot
+crossings. Attempts 4 and 5 were run with the trim bench
+(``signoff sim signoff/atrgc13.toml trim --corner C --samples 0``) on
+2026-12-22, schematics with estimated wire loads. Attempt 6 and the variant of
+attempt 5 were run in scratch decks outside the project (the same macro, the
+photodiode model and 150 fF load, AC at codes 0, 8 and 15, .noise at code 8),
+so their figures are at code 8 rather than at the found code.
+
+Bandwidth in MHz at the found code, code 0 and code 15, and input noise at the
+found code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - 4
+     - trim array legs of series rhigh and rsil units (temperature
+       coefficient cancelled), R1 from 365 Ohm to 435 Ohm, tester centred
+     - code 9: 882, 1008, 644; 321 nA
+     - code 7: 627, 740, 477; 311 nA
+     - code 7: 833, 983, 597; 275 nA
+     - code 11: 1021, 1281, 808; 320 nA
+   * - 5 (kept)
+     - attempt 4 with 8 kOhm degeneration in the node-a source units and a
+       0.5 pF zero across cs2's degeneration
+     - code 9: 914, 1049, 668; 314 nA
+     - code 7: 670, 782, 503; 314 nA
+     - code 7: 872, 1023, 620; 264 nA
+     - code 11: 1050, 1318, 826; 309 nA
+   * - 5, variant
+     - attempt 5 with the array 1.5 dB lower, cs2's load raised to keep the
+       gain, and a 0.7 pF zero
+     - code 8: 981, 1092, 743; 345 nA
+     - code 8: 728, 812, 559; 330 nA
+     - code 8: 938, 1072, 695; 279 nA
+     - code 8: 1235, 1363, 915; 357 nA
+   * - 6
+     - attempt 5 with R4 replaced by an NMOS sink of 0.5 mA (20 um by 0.5 um,
+       400 Ohm rsil degeneration, mirrored from a diode with the same
+       degeneration ratio)
+     - code 8: 1011, 1124, 857; 338 nA
+     - code 8: 793, 896, 637; 313 nA
+     - code 8: 1025, 1164, 857; 280 nA
+     - code 8: 1167, 1283, 993; 347 nA
+
+Compensating the temperature coefficient raised the untrimmed value at
+slow_hot from 66.0 to 68.4 dBohm, so code 15 there now reads 71.5 dBohm
+instead of 69.7, and slow_hot took over from slow_cold as the worst corner.
+Every change that bought bandwidth also raised the noise. The variant of
+attempt 5 reached 559 MHz at slow_hot and code 15, but gave 373 nA at tt and
+125 C. Attempt 6 raised the inter-stage loop gain by about 1.3 dB and gained
+25% at every corner with no noise cost, because the degenerated sink is nearly
+as quiet as R4. It also made the gain less sensitive to the supply (0.5 dB
+from 1.2 V to 1.08 V at tt, against 0.9 dB). It was not kept in this round,
+because M2's margin fell to 34 mV with fast NMOS and slow PMOS at 1.08 V and
+125 C, the output buffer's sink left saturation at slow_hot, and the change of
+topology needs its own review.
+
+Attempt 5 is kept. Its worst figure is 503 MHz at slow_hot and code 15, and
+the row stays open. The inter-stage current sink of attempt 6, with the
+headroom of M2 and the buffer reworked, is the lead for the next round.
