@@ -133,3 +133,61 @@ tail was measured against a level that had not settled. The search now starts
 at 12 us and the final level is taken at 11.9 us, so a miss of the 10 us row
 reads as a number. slow_cold went from 4.77 us to 6.24 us with the same
 circuit.
+
+Transimpedance fell 4.5 dB from -40 C to 125 C
+----------------------------------------------
+With rhigh legs alone, code 8 at tt and 1.2 V gave 69.45, 67.74 and 64.94
+dBohm at -40, 27 and 125 C, so one production trim could not hold 68 dBohm.
+rhigh falls by 2300 ppm/K and the transistors take about 700 ppm/K more. The
+plan allowed two cures, and we chose by runs of the whole macro at code 8
+(scratch decks, AC at 10 MHz):
+
+- Legs of series rhigh and rsil. At 55% rsil by resistance the same code gave
+  67.71, 67.70 and 67.78 dBohm. rsil carries about 6.8 aF of substrate
+  capacitance per ohm. With the rsil at the d end of each leg the bandwidth at
+  code 15 fell 5.5% against rhigh legs, with the rsil at the a end 14%.
+- An opposite coefficient in cs2's resistor ratio. This leaves the array's
+  resistance free to fall at 125 C, so the search at a hot corner picks a
+  lower feedback resistance, and the noise there rises with it (about 20 nA
+  more at slow_hot by the noise shares).
+
+We took the series legs. Every leg is a string of equal units, because legs
+of different composition gave steps below 0.05 dB between codes 3 and 4 at
+125 C. The fixed leg is 2 units and the switched legs 4, 8, 16 and 32.
+
+M2 out of saturation with fast NMOS and slow PMOS when hot
+----------------------------------------------------------
+M2's drain-source voltage is I1 R1 + VGS2 - VSG4. With fast NMOS, slow PMOS,
+1.08 V and 125 C it left 25 mV above saturation. R1 went from 365 Ohm to
+435 Ohm, which gives 63 mV there and takes the input sink from 117 mV to
+77 mV at ss, 1.08 V, -40 C. The op bench now also prints M2's margin at the
+tester's 25 uA.
+
+A held code reads 1.1 dB low at 1.08 V
+--------------------------------------
+The production search runs at 27 C and 1.2 V. At 1.08 V the same code gave
+1.1 dB less at ss and 0.9 dB less at tt, and about 0.5 dB more at 1.32 V, so
+zt_held read 66.84 dBohm at slow_hot and slow_cold. M4's current is set by
+R4 and the level of a, which is vdd less VSG4, so it falls 17% from 1.2 V to
+1.08 V, and cs1 and cs2 follow it. We moved the tester's threshold from
+53.3 mV to 54.9 mV, which aims the trimmed value at 68.3 dBohm, and zt_held
+now reads 67.18 to 68.78 dBohm at the four corners. The margin at 1.08 V is
+small. A current sink in place of R4 (bandwidth attempt 6) halves the supply
+dependence at tt.
+
+Node-a source was the largest noise term
+----------------------------------------
+At slow_hot the ten node-a source units gave 127 nA of 305 nA. Each unit now
+has 8 kOhm of rhigh in its source (80 mV), and so do the bias block's psrc
+diodes, which keeps the mirror ratio. The total at slow_hot fell by 13 nA, and
+the source keeps 60 mV of margin with fast transistors at 1.08 V and 125 C.
+
+Array range at the cold skewed corners
+--------------------------------------
+With the new legs the array alone gives 2.38 dB down at slow_cold and 2.19 dB
+down with slow NMOS and fast PMOS at -40 C, against 2.4 dB. The
+transmission gates lose drive there. Gates 1.5 times wider on legs 8 and 4
+gave 2.46 and 2.32 dB, for 25 fF more on d, so we kept the gates as they were.
+The whole macro keeps 2.79 dB or more down at the four corners (row
+trim_range), and the own rows array_range_down stay listed in
+signoff/pending.
