@@ -13,7 +13,8 @@ DUMMY_NG = 2
 MCL_W, MCL_L, MCL_NG = 10, 0.13, 2
 SINK_W, SINK_L, SINKS = 5, 1, 10
 SOURCE_W, SOURCE_L, SOURCES = 2, 0.5, 10
-R1_W, R1_L = 2, 104
+RD_W, RD_L = 0.5, 2.6        # source degeneration
+R1_W, R1_L = 2, 124
 RB_W, RB_L = 0.5, 28
 RF_W, RF_L = 0.5, 37
 CC_W, CC_L = 44, 44
@@ -265,9 +266,10 @@ def gate_west(channel, row, net):
     channel.west(net, x2 - 0.2, y)
 
 
-def trunks_west(channel, row):
+def trunks_west(channel, row, nets=None):
     for net, (x1, x2, y, height) in row["trunks"].items():
-        channel.west(net, x2, y, min(height, 0.6))
+        if nets is None or net in nets:
+            channel.west(net, x2, y, min(height, 0.6))
 
 
 def row_east(channel, row):
@@ -369,10 +371,14 @@ def rgc_input():
     tap(top, sink, "vss", "ptap1", "right")
 
     # node-a source and clamp in one well
-    y = sink["high"] + 3.0
-    unit = dict(ng=1, g="psf", s="vdd", d="a", side="top")
+    # Each unit's source comes down on Metal1 to its own degeneration resistor, in a
+    # row under the well with one shorted dummy at each end.
+    rd_y = sink["high"] + 2.0
+    y = rd_y + RD_L + 0.61 + 0.6 + 1.6
+    sources = [f"ps{k}" for k in range(1, SOURCES + 1)]
+    units = [dict(ng=1, g="psf", s=net, d="a", side="top") for net in sources]
     dummy = dict(ng=1, g="vdd", s="vdd", d="vdd", side="top", tie=True)
-    source = mos_row(top, "pmos", SOURCE_W, SOURCE_L, [dummy] + [unit] * SOURCES + [dummy], 0, y, ["vdd", "a"])
+    source = mos_row(top, "pmos", SOURCE_W, SOURCE_L, [dummy] + units + [dummy], 0, y, ["vdd", "a"], below=sources)
     tap_x = tap(top, source, "vdd", "ntap1")
     tap(top, source, "vdd", "ntap1", "right")
     y = source["high"] + 1.5
@@ -380,12 +386,27 @@ def rgc_input():
                     0, y, ["in", "vss"])
     well(top, [source, clamp], left_extra=source["left"] - tap_x + 0.5, right_extra=2.5)
 
+    # degeneration resistors
+    centres = [source["trunks"][net][0] for net in sources]
+    pitch = centres[1] - centres[0]
+    columns = [centres[0] - pitch] + centres + [centres[-1] + pitch]
+    for number, x in enumerate(columns):
+        low, high = resistor(top, "rhigh", RD_W, RD_L, x - RD_W / 2, rd_y)
+        if 0 < number <= SOURCES:
+            wire(top, "Metal1", x, high.y, x, source["trunks"][sources[number - 1]][2])
+        else:
+            wire(top, "Metal1", x, low.y, x, high.y)
+    rect(top, "Metal1", columns[0] - 0.23, low.y - 0.13, columns[-1] + 0.23, low.y + 0.13)
+    rd_vdd = (columns[-1], low.y)
+    via(top, "Metal1", "Metal2", *rd_vdd)
+
     # channel
     rows = [main, sink, source, clamp]
     nets = ["in", "a", "g2", "vss", "vdd", "gb", "nsf", "psf", "nsnk", "psrc", "vbst"]
     channel = Channel(top, max(r["right"] for r in rows) + 4.0, nets)
     for row in rows:
-        trunks_west(channel, row)
+        trunks_west(channel, row, ["vdd", "a"] if row is source else None)
+    channel.west("vdd", *rd_vdd)
     gate_west(channel, main, "gb")
     gate_west(channel, main, "g2")
     gate_west(channel, sink, "nsf")
