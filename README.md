@@ -63,15 +63,16 @@ The model, the logic bench, the flow and the layout are not built yet, so their 
 
 ## Layout
 
-rgc_input, interstage and trim_array are drawn from the kit's PCells by one KLayout script, layout/core.py, which writes build/{cell}.gds. Each block has its own analog configuration in signoff/, which runs KLayout DRC, Magic extraction and LVS, and then one row on the extracted netlist at typ, slow_hot and fast_cold. The schematics of these three blocks no longer carry estimated wire loads. The models configuration atrgc13 still simulates their schematics, because it does not name their layouts yet.
+rgc_input, interstage and trim_array are drawn from the kit's PCells by one KLayout script, layout/core.py, which writes build/{cell}.gds. Each block has its own analog configuration in signoff/, which runs KLayout DRC, Magic extraction and LVS, and then the rows of one bench on the extracted netlist at typ, slow_hot and fast_cold. The schematics of these three blocks no longer carry estimated wire loads. The models configuration atrgc13 still simulates their schematics, because it does not name their layouts yet.
 
 | Block | Size (um) | Row | Limit | Worst, extracted | Corner |
 |---|---|---|---|---|---|
-| rgc_input | 113 x 106 | input impedance at 10 MHz | 130 ohm or less | 112.5 ohm | slow_hot |
+| rgc_input | 113 x 125 | input impedance at 10 MHz | 130 ohm or less | 107.0 ohm | slow_hot |
 | interstage | 14 x 100 | open-loop gain from a to d at 10 MHz | 13 dB or more | 13.87 dB | slow_hot |
-| trim_array | 225 x 60 | range up and down from code 8 | 2.4 dB or more | 2.403 dB (down) | slow_hot |
+| trim_array | 225 x 60 | largest step between adjacent codes | 0.6 dB or less | 0.499 dB | fast_cold |
+| trim_array | | smallest step between adjacent codes | 0.1 dB or more | 0.266 dB | slow_hot |
 
-The down range of trim_array is 2.403 dB at slow_hot on the schematic too, so the row holds by 3 mdB. M1 and M2 share one row of 4 um fingers, interleaved in groups of 4 and 5 with dummies at both ends. The trim units sit in 65 columns, with the legs interleaved by the lowest set bit of the column number and dummies at both ends and in the middle. doc/core_layout.png shows the three blocks.
+The trim_array bench still prints the array's range up and down from code 8, which is not judged there (2.40 dB down at slow_hot, as on the schematic). The rgc_input bench holds its stand-in for vbst at 0.37 V of I1 R1, the bias block's level at typ. M1 and M2 share one row of 4 um fingers, interleaved in groups of 4 and 5 with dummies at both ends. Each node-a source unit has its degeneration resistor directly below it, in a row of rhigh strips with a shorted dummy at each end. The trim units sit in 65 columns, with the legs interleaved by the lowest set bit of the column number and dummies at both ends and in the middle. doc/core_layout.png shows the three blocks.
 
 ## Use
 
