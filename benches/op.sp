@@ -55,7 +55,7 @@ alter Itest dc=25u
 op
 let m2_margin_test = (@n.xdut.xinput.xm2.nsg13_lv_nmos[vds] - @n.xdut.xinput.xm2.nsg13_lv_nmos[vdss])*1e3
 let sink_margin_test = (@n.xdut.xinput.xms1.nsg13_lv_nmos[vds] - @n.xdut.xinput.xms1.nsg13_lv_nmos[vdss])*1e3
-echo "m2_margin_mv = $&m2_margin_test"
-echo "sink_margin_mv = $&sink_margin_test"
+echo "m2_margin_test_mv = $&m2_margin_test"
+echo "sink_margin_test_mv = $&sink_margin_test"
 .endc
 .end
