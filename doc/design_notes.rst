@@ -191,3 +191,23 @@ gave 2.46 and 2.32 dB, for 25 fF more on d, so we kept the gates as they were.
 The whole macro keeps 2.79 dB or more down at the four corners (row
 trim_range), and the own rows array_range_down stay listed in
 signoff/pending.
+
+Drawn core lost 40% of bandwidth at code 15
+-------------------------------------------
+With the drawn rgc_input, interstage and trim_array extracted, the bandwidth
+at code 15 fell from 503 to 314 MHz at slow_hot and from 668 to 423 MHz at
+typ, while code 0 lost under 10% (CI run of commit e1c0b30 against the trim
+bench on the schematic). The array is 225 um long, so nodes a and d run its
+whole length, and at code 15 every switched leg hangs its rsil from a through
+its rhigh segments. Magic extracts 883 fF of wiring in the array, of which
+346 fF sits on the floating resistor bodies and does not load the circuit.
+A shorter array, with the gates at the middle of each leg so that an open leg
+hangs from neither node, is the next step.
+
+Extracted netlists ran twenty times slower
+------------------------------------------
+Each resistor body of the drawn core comes out of Magic as a floating node
+with only capacitance on it. The trim search on the extracted core then took
+14 minutes against 40 s on the schematic. `rshunt=1e12` in atrgc13's spice
+options puts 1 TOhm from every node to ground and brought a 3 us slice of the
+search from 104 s to 16 s.

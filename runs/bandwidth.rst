@@ -131,3 +131,9 @@ topology needs its own review.
 Attempt 5 is kept. Its worst figure is 503 MHz at slow_hot and code 15, and
 the row stays open. The inter-stage current sink of attempt 6, with the
 headroom of M2 and the buffer reworked, is the lead for the next round.
+
+Attempt 5 on the extracted core (CI run of commit e1c0b30, rgc_input,
+interstage and trim_array from their layouts): found code, code 0 and code 15
+give 699, 969 and 423 MHz at typ, 509, 707 and 314 MHz at slow_hot, 699, 950
+and 387 MHz at slow_cold, and 675, 1245 and 531 MHz at fast_cold. The best
+figure of the row is therefore 314 MHz, extracted.

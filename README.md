@@ -1,8 +1,8 @@
 # atrgc13
 
-atrgc13 is a hard-macro optical front end for a pulsed time-of-flight receiver on IHP SG13G2. A regulated-cascode input takes the photodiode current at low impedance, a shunt-feedback inter-stage sets the transimpedance through a 4-bit trim array, and two common-source stages and a source follower drive the pulse into a 150 fF comparator input. It holds 68 dBohm after production trim from 1.08 V to 1.32 V and -40 C to 125 C. The production trim forces two DC test currents, reads the output step and picks the code with a successive-approximation search written in SystemVerilog, which runs against the transistors in ngspice through d_cosim.
+atrgc13 is a hard-macro optical front end for a pulsed time-of-flight receiver on IHP SG13G2. A regulated-cascode input takes the photodiode current at low impedance, a shunt-feedback inter-stage sets the transimpedance through a 4-bit trim array, and two common-source stages and a source follower drive the pulse into a 150 fF comparator input. The production trim forces two DC test currents, reads the output step and picks the code with a successive-approximation search written in SystemVerilog, which runs against the transistors in ngspice through d_cosim.
 
-This is the first cut at the typical corner: every block is transistors, the search runs in the loop, and every transistor row of the specification has its bench. rgc_input, interstage and trim_array are drawn, and the other blocks are not yet.
+Every block is transistors and the search runs in the loop. rgc_input, interstage and trim_array are drawn, and the main, trim and overload benches simulate their extracted netlists. The trim array's legs mix rsil and rhigh, so a code held from a production trim at 27 C and 1.2 V reads 67.11 to 69.03 dBohm from -40 C to 125 C and 1.08 V to 1.32 V on the schematic (row zt_held of atrgc13_own, 12 corners and crossings), just over 69 dBohm at ff, 1.32 V, -40 C. The bandwidth row is not met. The table below gives what the last CI run measured.
 
 ## Block diagram
 
@@ -20,50 +20,56 @@ This is the first cut at the typical corner: every block is transistors, the sea
 | Block | Ports | Contents |
 |---|---|---|
 | atrgc13 | in out iref t0 t1 t2 t3 vdd vss | top level, instances only |
-| rgc_input | in a vbst nsnk psrc vdd vss | M2 common gate, booster M1 with R1 (rsil), Cc (cap_cmim) and Rb (rhigh), input sink and node-a source of 10 units each with local bias filters, PMOS clamp on in |
+| rgc_input | in a vbst nsnk psrc vdd vss | M2 common gate, booster M1 with R1 (rsil), Cc (cap_cmim) and Rb (rhigh), input sink and node-a source of 10 units each (the source units with rhigh degeneration) with local bias filters, PMOS clamp on in |
 | interstage | a d vdd vss | M4 PMOS common source with R4 (rsil); the trim array closes the loop from d to a |
-| trim_array | a d t0 t1 t2 t3 vdd vss | fixed rhigh leg and legs of 1, 2, 4 and 8 units of conductance, a transmission gate at the d end of each, damping cap_cmim across the fixed leg |
+| trim_array | a d t0 t1 t2 t3 vdd vss | fixed leg of 2 units and legs of 4, 8, 16 and 32 units (1/2 to 1/32 of a unit's conductance), each unit an rhigh and an rsil segment in series, a transmission gate at the d end of each switched leg, damping cap_cmim across the fixed leg |
 | cs1 | d x vdd vss | PMOS common source at M4's density, NMOS diode load |
-| cs2 | x y vdd vss | NMOS common source with rsil degeneration and rsil load |
+| cs2 | x y vdd vss | NMOS common source with rsil degeneration, a 0.5 pF cap_cmim across it, and rsil load |
 | out_buffer | y out nsnk vdd vss | NMOS follower with a sink of 25 units |
-| bias | iref vbst nsnk psrc vdd vss | mirrors from the 20 uA reference, replica of M1 with an rsil copy of R1 that sets vbst, start-up |
+| bias | iref vbst nsnk psrc vdd vss | mirrors from the 20 uA reference, replica of M1 with an rsil load that sets vbst, start-up |
 | trim_search | clk rst_n start step_high force_hi sample code[3:0] done | search and code register, reset to code 8 |
 
-The plan placed a follower (M3) inside the inter-stage loop. It was dropped, because M4's headroom then rested on NMOS and PMOS thresholds tracking (design notes, "Follower M3 inside the loop left M4 no headroom"). The trim array is built from rhigh rather than rsil for its lower capacitance.
+The plan placed a follower (M3) inside the inter-stage loop. It was dropped, because M4's headroom then rested on NMOS and PMOS thresholds tracking (design notes, "Follower M3 inside the loop left M4 no headroom"). The trim array's units put 55% of their resistance in rsil and 45% in rhigh, which cancels the temperature coefficient (design notes, "Transimpedance fell 4.5 dB from -40 C to 125 C").
 
 ## Results
 
-Schematic with estimated wire loads, from the CI run of commit 6d4cc1b on 2026-12-22 in a clean clone (`.ci/run`, exit 0; atrgc13 ends in SIGNOFF OPEN, atrgc13_own in SIGNOFF PASS). Each value is the worst over the corners that the row names, and the mismatch rows take 8 fixed seeds.
+From the CI run of commit e1c0b30 on 2026-12-22 in a clean clone with an empty HOME (`.ci/run`, exit 0, 19 min 26 s wall and 110 CPU minutes on 8 cores). atrgc13 and atrgc13_own end in SIGNOFF OPEN, and interstage, rgc_input and trim_array in SIGNOFF PASS. In atrgc13 the drawn core (rgc_input, interstage, trim_array) is simulated from its extracted layout and the other blocks from their schematics with estimated wire loads ("extracted core" below). atrgc13_own simulates every block's schematic. Each value is the worst over the corners that the row names, and the mismatch rows take 8 fixed seeds at typ.
 
 | Row | Limit | Value | Corner | View | Run |
 |---|---|---|---|---|---|
-| pulse_typical | 44.8 to 56.3 mV | 49.53 mV | typ | schematic | CI, atrgc13 |
-| pulse | 44.8 to 56.3 mV | 47.83 mV | slow_hot | schematic | CI, atrgc13 |
-| startup | 10 us or less | 6.24 us | slow_cold | schematic | CI, atrgc13 |
-| power | 9.6 mW or less | 3.48 mW | typ | schematic | CI, atrgc13 |
-| zt_trimmed | 67 to 69 dBohm | 67.48 dBohm | slow_hot | schematic | CI, atrgc13 |
-| zt_trimmed_mismatch | 67 to 69 dBohm | 67.49 dBohm | typ, sample 6 | schematic | CI, atrgc13 |
-| trim_range | 2.4 dB or more | 3.04 dB | fast_cold | schematic | CI, atrgc13 |
-| zt_untrimmed_spread | reported | 67.81 to 68.57 dBohm (mean less and plus 3 sigma), 66.03 to 70.45 over corners | typ | schematic | CI, atrgc13 |
-| bandwidth | 700 MHz or more | 545 MHz, **not met** | slow_cold, code 15 | schematic | CI, atrgc13 |
-| peaking | 1.0 dB or less | 0.009 dB | slow_cold | schematic | CI, atrgc13 |
-| overshoot | 15% or less | 4.6% | slow_cold | schematic | CI, atrgc13 |
-| noise | 350 nA or less | 324 nA | slow_hot | schematic | CI, atrgc13 |
-| noise_stretch | 250 nA or less | 324 nA, **not met** (stretch) | slow_hot | schematic | CI, atrgc13 |
-| overload_recovery | 10 ns or less (stretch) | 6.3 ns | slow_cold | schematic | CI, atrgc13 |
-| m4_headroom (own) | 50 mV or more | 315 mV | slow_hot | schematic | CI, atrgc13_own |
-| m2_headroom (own) | 50 mV or more | 75 mV | slow_hot | schematic | CI, atrgc13_own |
-| bias_startup (own) | 2 us or less | 1.16 us | slow_hot | schematic | CI, atrgc13_own |
-| array_range_up, array_range_down (own) | 2.4 dB or more | 2.96 dB, 2.48 dB | slow_n_fast_p_cold | schematic | CI, atrgc13_own |
-| array_step (own) | 0.6 dB or less | 0.595 dB | fast_cold | schematic | CI, atrgc13_own |
+| pulse_typical | 44.8 to 56.3 mV | 51.22 mV | typ | extracted core | CI, atrgc13 |
+| pulse | 44.8 to 56.3 mV | 53.05 mV | slow_hot | extracted core | CI, atrgc13 |
+| startup | 10 us or less | 6.51 us | slow_cold | extracted core | CI, atrgc13 |
+| power | 9.6 mW or less | 3.46 mW | typ | extracted core | CI, atrgc13 |
+| zt_trimmed | 67 to 69 dBohm | 68.12 to 68.34 dBohm | all four | extracted core | CI, atrgc13 |
+| zt_trimmed_mismatch | 67 to 69 dBohm | 68.04 to 68.40 dBohm | typ | extracted core | CI, atrgc13 |
+| trim_range | 2.4 dB or more | 2.78 dB | fast_cold | extracted core | CI, atrgc13 |
+| zt_untrimmed_spread | reported | 67.46 to 68.33 dBohm (mean less and plus 3 sigma) | typ | extracted core | CI, atrgc13 |
+| bandwidth | 700 MHz or more | 314 MHz, **not met** | slow_hot, code 15 | extracted core | CI, atrgc13 |
+| peaking | 1.0 dB or less | 0.29 dB | slow_cold | extracted core | CI, atrgc13 |
+| overshoot | 15% or less | 7.7% | slow_cold | extracted core | CI, atrgc13 |
+| noise | 350 nA or less | 281 nA | slow_hot | extracted core | CI, atrgc13 |
+| noise_stretch | 250 nA or less | 281 nA, **not met** (stretch) | slow_hot | extracted core | CI, atrgc13 |
+| overload_recovery | 10 ns or less (stretch) | 7.85 ns | slow_cold | extracted core | CI, atrgc13 |
+| zt_held (own) | 67 to 69 dBohm | 67.11 to 69.03 dBohm, **not met** at ff, 1.32 V, -40 C, high resistors | 12 corners | schematic | CI, atrgc13_own |
+| zt_held_mismatch (own) | 67 to 69 dBohm | 68.03 to 68.33 dBohm | typ | schematic | CI, atrgc13_own |
+| m2_headroom, m2_headroom_test (own) | 50 mV or more | 62.1 mV, 62.6 mV at 25 uA | fs, 1.08 V, 125 C | schematic | CI, atrgc13_own |
+| m4_headroom (own) | 50 mV or more | 181 mV | ff, 1.08 V, 125 C, low resistors | schematic | CI, atrgc13_own |
+| bias_startup (own) | 2 us or less | 1.17 us | slow_hot | schematic | CI, atrgc13_own |
+| bias_loop (own) | 10% or less | 2.4% | fast_cold | schematic | CI, atrgc13_own |
+| offset (own) | 30 mV or less | 13.2 mV | typ | schematic | CI, atrgc13_own |
+| array_range_up (own) | 2.4 dB or more | 2.50 dB | sf, 1.08 V, -40 C | schematic | CI, atrgc13_own |
+| array_range_down (own) | 2.4 dB or more | 2.19 dB, **not met** | sf, 1.08 V, -40 C | schematic | CI, atrgc13_own |
+| array_step, array_monotonic (own) | 0.6 dB or less, 0.1 dB or more | 0.507 dB, 0.242 dB | 12 corners | schematic | CI, atrgc13_own |
+| array_step_mismatch, array_monotonic_mismatch (own) | 0.6 dB or less, 0.1 dB or more | 0.612 dB and 0.077 dB, **not met** | typ | schematic | CI, atrgc13_own |
 
-The bandwidth at the found code misses at slow_hot (657 MHz at code 11), and code 15 misses at typ (678 MHz), slow_hot (574 MHz) and slow_cold (545 MHz). The own rows run at the four corners and at slow NMOS with fast PMOS and the reverse, both at 1.08 V and -40 C.
+The bandwidth at the found code, code 0 and code 15 is 699, 969 and 423 MHz at typ, 509, 707 and 314 MHz at slow_hot, 699, 950 and 387 MHz at slow_cold, and 675, 1245 and 531 MHz at fast_cold. On the schematic the worst was 503 MHz (slow_hot, code 15, runs/bandwidth.rst), so the drawn core costs about 40% at code 15. The own configuration runs at the four corners, the skewed corners at -40 C and the crossings. What misses is listed in signoff/pending, and the crossing record is runs/crossings.rst.
 
-The model, the logic bench, the flow and the layout are not built yet, so their rows are open. signoff/pending lists every open item with its reason, the record "Bandwidth attempts" in runs/ gives the three attempts on the bandwidth row, and the operating-point record in doc/ holds the level table.
+The model, the logic bench and the flow are not built yet, so their rows are open.
 
 ## Layout
 
-rgc_input, interstage and trim_array are drawn from the kit's PCells by one KLayout script, layout/core.py, which writes build/{cell}.gds. Each block has its own analog configuration in signoff/, which runs KLayout DRC, Magic extraction and LVS, and then the rows of one bench on the extracted netlist at typ, slow_hot and fast_cold. The schematics of these three blocks no longer carry estimated wire loads. The models configuration atrgc13 still simulates their schematics, because it does not name their layouts yet.
+rgc_input, interstage and trim_array are drawn from the kit's PCells by one KLayout script, layout/core.py, which writes build/{cell}.gds. Each block has its own analog configuration in signoff/, which runs KLayout DRC, Magic extraction and LVS, and then the rows of one bench on the extracted netlist at typ, slow_hot and fast_cold. The schematics of these three blocks no longer carry estimated wire loads. The models configuration atrgc13 names their layouts, so its main, trim and overload benches simulate the extracted core. The own configuration atrgc13_own simulates their schematics, because its rows are DC and 10 MHz figures and its op bench probes devices by their schematic names.
 
 | Block | Size (um) | Row | Limit | Worst, extracted | Corner |
 |---|---|---|---|---|---|
@@ -81,7 +87,7 @@ make          # the main bench (power-up, trim search, 20 uA pulses) at typ
 make test     # own tests, then signoff run on each configuration in signoff/
 ```
 
-`make layout` draws the three blocks into build/, and `make layout-png` redraws doc/core_layout.png. `make op-record` rewrites the operating-point record and `make plots` the curves in doc/ (it needs matplotlib).
+`make layout` draws the three blocks into build/, and `make layout-png` redraws doc/core_layout.png. `make crossings` runs every bench at the crossings of atrgc13_own and rewrites runs/crossings.txt (outside CI, about 10 minutes on 5 cores). `make op-record` rewrites the operating-point record and `make plots` the curves in doc/ (it needs matplotlib). The curves doc/transimpedance.png and doc/pulse.png are still those of the first cut (commit 6d4cc1b) and were not redrawn.
 
 The project needs the sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off; today the runs end in SIGNOFF OPEN, because the items in signoff/pending are open. It also needs ngspice 45 with d_cosim and Icarus Verilog 13, and the IHP SG13G2 kit under `PDK_ROOT`.
 
@@ -89,7 +95,8 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 
 - cells/: one subcircuit a file, with the reason for each size beside the device
 - rtl/: trim_search and its d_cosim wrapper
-- benches/: main, trim, overload, op and bias benches, the tester shared by main and trim, the trim array's own deck, and one deck for each drawn block
+- benches/: main, trim, overload, op and bias benches, the tester shared by main and trim, the trim array's own deck, one deck for each drawn block, and the crossing script
 - layout/: the layout script of the drawn blocks and the generator of their picture
 - tests/: unit tests of the trim bench's measurements, the Icarus unit test and co-simulation deck of the search, and the planted faults
 - doc/: design review, design notes, operating point and curves
+- runs/: the bandwidth attempts and the crossing record
