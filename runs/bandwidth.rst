@@ -130,7 +130,7 @@ topology needs its own review.
 
 Attempt 5 is kept. Its worst figure is 503 MHz at slow_hot and code 15, and
 the row stays open. The inter-stage current sink of attempt 6, with the
-headroom of M2 and the buffer reworked, is the lead for the next round.
+headroom of M2 and the buffer reworked, is where the next round starts.
 
 Attempt 5 on the extracted core (CI run of commit e1c0b30, rgc_input,
 interstage and trim_array from their layouts): found code, code 0 and code 15
