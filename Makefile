@@ -36,7 +36,6 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 LAYOUT_GDS := build/rgc_input.gds build/interstage.gds build/trim_array.gds
 
-
 layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS) &: layout/core.py
