@@ -36,6 +36,6 @@ Acompare [step_high_a] [step_high_d] to_decision
 .model to_decision adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1n fall_delay=1n)
 Aadc [start_a rst_a clk_a] [start_d rst_d clk_d] to_logic
 .model to_logic adc_bridge(in_low=0.4 in_high=0.6 rise_delay=1n fall_delay=1n)
-Asearch [step_high_d start_d rst_d clk_d] [done_d sample_d high_d c3_d c2_d c1_d c0_d] search
-Adac [done_d sample_d high_d c3_d c2_d c1_d c0_d] [finished sampled high c3 c2 c1 c0] to_analog
+Asearch [step_high_d start_d rst_d clk_d] [reject_d done_d sample_d high_d c3_d c2_d c1_d c0_d] search
+Adac [reject_d done_d sample_d high_d c3_d c2_d c1_d c0_d] [rejected finished sampled high c3 c2 c1 c0] to_analog
 .model to_analog dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)

@@ -94,12 +94,12 @@ Biref vdd iref i=20u*min(1, v(vdd)/{vdd})
 
 .control
 save v(finished) v(c0) v(c1) v(c2) v(c3)
-tran 1n 26u
-meas tran finished_level find v(finished) at=25.9u
-meas tran bit3 find v(c3) at=25.9u
-meas tran bit2 find v(c2) at=25.9u
-meas tran bit1 find v(c1) at=25.9u
-meas tran bit0 find v(c0) at=25.9u
+tran 1n 29.5u
+meas tran finished_level find v(finished) at=29.4u
+meas tran bit3 find v(c3) at=29.4u
+meas tran bit2 find v(c2) at=29.4u
+meas tran bit1 find v(c1) at=29.4u
+meas tran bit0 find v(c0) at=29.4u
 .endc
 .end
 """

@@ -10,7 +10,8 @@ module trim_search #(
     output logic       force_hi,
     output logic       sample,
     output logic [3:0] code,
-    output logic       done
+    output logic       done,
+    output logic       out_of_range  // valid with done
 );
 
     localparam int COUNT_WIDTH = $clog2(SETTLE + 1);
@@ -28,7 +29,7 @@ module trim_search #(
 
     state_t                 state;
     logic [COUNT_WIDTH-1:0] count;
-    logic [3:0]             trial;  // one-hot bit under test
+    logic [3:0]             trial;  // one-hot bit under test, zero in the check trial
     logic                   start_previous;
     logic                   start_edge;
     logic                   settled;
@@ -49,22 +50,24 @@ module trim_search #(
     // SEARCH
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state    <= IDLE;
-            count    <= '0;
-            trial    <= 4'd0;
-            code     <= UNTRIMMED;
-            force_hi <= 1'b0;
-            sample   <= 1'b0;
-            done     <= 1'b0;
+            state        <= IDLE;
+            count        <= '0;
+            trial        <= 4'd0;
+            code         <= UNTRIMMED;
+            force_hi     <= 1'b0;
+            sample       <= 1'b0;
+            done         <= 1'b0;
+            out_of_range <= 1'b0;
         end else if (start_edge) begin
             // A new start edge restarts the search from any state.
-            state    <= SETTLE_LOW;
-            count    <= '0;
-            trial    <= 4'b1000;
-            code     <= 4'b1000;
-            force_hi <= 1'b0;
-            sample   <= 1'b0;
-            done     <= 1'b0;
+            state        <= SETTLE_LOW;
+            count        <= '0;
+            trial        <= 4'b1000;
+            code         <= 4'b1000;
+            force_hi     <= 1'b0;
+            sample       <= 1'b0;
+            done         <= 1'b0;
+            out_of_range <= 1'b0;
         end else begin
             case (state)
                 SETTLE_LOW: begin
@@ -99,10 +102,18 @@ module trim_search #(
                 // Give the tester comparator one full cycle after the hold.
                 COMPARE: begin
                     force_hi <= 1'b0;
-                    if (trial[0]) begin
+                    if (trial == 4'd0) begin
+                        // Only code 0 can still read high here, so the part lies
+                        // above the range. Code 15 never saw a high step, so the
+                        // part may lie below it and is rejected too.
+                        out_of_range <= step_high || (code == 4'd15);
+                        done         <= 1'b1;
+                        state        <= FINISHED;
+                    end else if (trial[0]) begin
+                        // Check trial at the found code.
                         code  <= decided;
-                        done  <= 1'b1;
-                        state <= FINISHED;
+                        trial <= 4'd0;
+                        state <= SETTLE_LOW;
                     end else begin
                         code  <= decided | (trial >> 1);
                         trial <= trial >> 1;

@@ -19,11 +19,11 @@ astimulus [clock_level reset_level start_level] [clk rst_n start] stimulus_bridg
 * TRIM LOGIC
 * Build the image first (make cosim). With the file missing, ngspice
 * only warns about the port counts and then stalls.
-asearch [step_high start rst_n clk] [done sample force_hi code3 code2 code1 code0] trim
+asearch [step_high start rst_n clk] [out_of_range done sample force_hi code3 code2 code1 code0] trim
 .model trim d_cosim simulation="ivlng" sim_args=["build/trim_search_cosim.vvp"]
 
 * CODE AND STATUS TO ANALOG
-aoutputs [code3 code2 code1 code0 done sample force_hi] [trim3 trim2 trim1 trim0 done_level sample_level force_level] output_bridge
+aoutputs [code3 code2 code1 code0 done sample force_hi out_of_range] [trim3 trim2 trim1 trim0 done_level sample_level force_level reject_level] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high=1.2 t_rise=1n t_fall=1n
 
 * STEP AND COMPARATOR
@@ -34,7 +34,7 @@ acompare [%vd(step threshold)] [step_high] compare_bridge
 
 .control
 set num_threads=1
-tran 10n 16u
+tran 10n 20u
 
 * RESULT
 * Comparisons use gt, because > would redirect the output of let.
@@ -44,12 +44,15 @@ let sampled = v(sample_level) gt 0.6
 let rises = (sampled[1,last] - sampled[0,last - 1]) gt 0.5
 let samples = floor(mean(rises) * last + 0.5)
 let finished = v(done_level)[last] gt 0.6
+let rejected = v(reject_level)[last] gt 0.6
 echo "code = $&code"
 echo "expected = $&expected"
 echo "samples = $&samples"
 echo "done = $&finished"
+echo "out_of_range = $&rejected"
 
-let passed = (code eq expected) and (samples eq 8) and finished
+* Four trials and the check trial, two samples each.
+let passed = (code eq expected) and (samples eq 10) and finished and (rejected eq 0)
 if passed eq 0
   echo "cosim_search failed"
   quit 1

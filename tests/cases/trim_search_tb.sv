@@ -5,7 +5,7 @@ module trim_search_tb;
     localparam int    SETTLE           = 15;
     localparam real   CLOCK_PERIOD     = 100.0;  // 10 MHz bench clock
     localparam real   COMPARATOR_DELAY = 60.0;
-    localparam int    SEARCH_CYCLES    = 4 * (2 * SETTLE + 3);
+    localparam int    SEARCH_CYCLES    = 5 * (2 * SETTLE + 3);  // four trials and the check
     localparam int    TIMEOUT_CYCLES   = SEARCH_CYCLES + 20;
 
     logic       clk = 1'b0;
@@ -16,7 +16,8 @@ module trim_search_tb;
     logic       sample;
     logic [3:0] code;
     logic       done;
-    logic [6:0] outputs;
+    logic       out_of_range;
+    logic [7:0] outputs;
 
     int         true_code = 0;
     int         failures = 0;
@@ -28,19 +29,20 @@ module trim_search_tb;
     logic [3:0] code_previous = 4'd8;
 
     trim_search #(.SETTLE(SETTLE)) dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .start     (start),
-        .step_high (step_high),
-        .force_hi  (force_hi),
-        .sample    (sample),
-        .code      (code),
-        .done      (done)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .start        (start),
+        .step_high    (step_high),
+        .force_hi     (force_hi),
+        .sample       (sample),
+        .code         (code),
+        .done         (done),
+        .out_of_range (out_of_range)
     );
 
     // Icarus 13 returns 1 from $isunknown on a concatenation of known
     // values, so the outputs are gathered on one wire first.
-    assign outputs = {force_hi, sample, code, done};
+    assign outputs = {force_hi, sample, code, done, out_of_range};
 
     always #(CLOCK_PERIOD / 2) clk = ~clk;
 
@@ -109,9 +111,15 @@ module trim_search_tb;
         end
     endtask
 
+    // A target below 0 puts every code above the threshold, and one of 15 or
+    // more puts every code below it.
     task automatic run_search(input int target);
-        int cycles;
+        int   cycles;
+        int   expected;
+        logic rejected;
 
+        expected     = target < 0 ? 0 : target > 15 ? 15 : target;
+        rejected     = target < 0 || target >= 15;
         true_code    = target;
         low_samples  = 0;
         high_samples = 0;
@@ -124,18 +132,20 @@ module trim_search_tb;
         check(done, $sformatf("search for code %0d ended", target));
         check(cycles + 1 == SEARCH_CYCLES,  // one edge spent above
               $sformatf("search in %0d cycles, got %0d", SEARCH_CYCLES, cycles + 1));
-        check(code == 4'(target), $sformatf("code %0d found, got %0d", target, code));
+        check(code == 4'(expected), $sformatf("code %0d found, got %0d", expected, code));
+        check(out_of_range == rejected,
+              $sformatf("out_of_range %0d for target %0d, got %0d", rejected, target, out_of_range));
         check(!$isunknown(outputs), "outputs known after search");
         check(!force_hi, "force_hi low after search");
-        check(low_samples == 4 && high_samples == 4,
-              $sformatf("4 + 4 samples, got %0d + %0d", low_samples, high_samples));
+        check(low_samples == 5 && high_samples == 5,
+              $sformatf("5 + 5 samples, got %0d + %0d", low_samples, high_samples));
 
         wait_cycles(50);
-        check(done && code == 4'(target), "done and code hold");
-        check(low_samples + high_samples == 8, "no sample after done");
+        check(done && code == 4'(expected) && out_of_range == rejected, "done, code and out_of_range hold");
+        check(low_samples + high_samples == 10, "no sample after done");
     endtask
 
-    int codes[] = '{0, 15, 8, 7, 5, 10, 1, 14, 3, 12};
+    int codes[] = '{0, 15, 8, 7, 5, 10, 1, 14, 3, 12, -1, 16, -5};
 
     initial begin
         int cycles;
@@ -164,7 +174,7 @@ module trim_search_tb;
         wait_done(cycles);
         check(code == 4'd6, $sformatf("level start finds 6, got %0d", code));
         wait_cycles(2 * SEARCH_CYCLES);
-        check(done && low_samples + high_samples == 8, "level start runs one search");
+        check(done && low_samples + high_samples == 10, "level start runs one search");
         @(negedge clk) start = 1'b0;
 
         // RESTART DURING A SEARCH
@@ -178,7 +188,7 @@ module trim_search_tb;
         pulse_start();
         wait_done(cycles);
         check(code == 4'd11, $sformatf("restart finds 11, got %0d", code));
-        check(low_samples == 4 && high_samples == 4, "restart runs 8 samples");
+        check(low_samples == 5 && high_samples == 5, "restart runs 10 samples");
 
         // RESET DURING A SEARCH
         true_code = 4;
@@ -186,7 +196,7 @@ module trim_search_tb;
         wait_cycles(SEARCH_CYCLES / 3);
         @(negedge clk) rst_n = 1'b0;
         #1;
-        check(code == 4'd8 && !done && !force_hi && !sample, "asynchronous reset");
+        check(code == 4'd8 && !done && !force_hi && !sample && !out_of_range, "asynchronous reset");
         @(negedge clk) rst_n = 1'b1;
         run_search(4);
 
