@@ -1,7 +1,7 @@
 ROOT := $(CURDIR)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main test test-own signoff op-record plots crossings layout layout-png
+.PHONY: all main test test-own signoff op-record plots crossings layout layout-png flow
 
 all: main
 
@@ -45,3 +45,13 @@ layout-png: doc/core_layout.png
 
 doc/core_layout.png: layout/plot.py $(LAYOUT_GDS)
 	klayout -zz -r layout/plot.py
+
+# DIGITAL FLOW
+# Every run starts from an empty build/flow, because the stock flow does not
+# rebuild when only its configuration changes.
+FLOW_CORES ?= 2
+
+flow:
+	rm -rf build/flow
+	mkdir -p build/flow
+	cd build/flow && $(MAKE) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) DESIGN_CONFIG=$(ROOT)/flow/config.mk NUM_CORES=$(FLOW_CORES)
