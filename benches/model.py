@@ -304,6 +304,17 @@ def run_model(values):
     return results
 
 
+def found_code(value):
+    if value != int(value) or not 0 <= value <= 15:
+        raise BenchError(f"code {value} is not a trim code")
+    return int(value)
+
+
+def gain_error(model_ohms, transistor_ohms):
+    """Magnitude in dB of the model's midband transimpedance over the transistors'."""
+    return abs(decibels(model_ohms / transistor_ohms))
+
+
 def check_agreement(icarus, verilator):
     for name, value in icarus.items():
         other = verilator[name]
@@ -318,14 +329,14 @@ def main():
     stage = inter_stage(vdd, level["a_level"], source)
     post = output_stages(level["d_level"], stage["output_ohms"])
     model = run_model(parameters(source, stage, post))
-    code = int(model["code"])
+    code = found_code(model["code"])
     transistors = macro(code, vdd)
 
     print(f"code = {code}")
     print(f"out_of_range = {int(model['out_of_range'])}")
     print(f"zt_model_db = {decibels(model['zt_ohms']):.4f}")
     print(f"zt_transistors_db = {decibels(transistors['macro_ohms']):.4f}")
-    print(f"gain_error_db = {abs(decibels(model['zt_ohms'] / transistors['macro_ohms'])):.4f}")
+    print(f"gain_error_db = {gain_error(model['zt_ohms'], transistors['macro_ohms']):.4f}")
     print(f"bw_model_mhz = {model['bw_hz'] / 1e6:.1f}")
     print(f"bw_transistors_mhz = {transistors['macro_bw_hz'] / 1e6:.1f}")
     print(f"noise_model_na = {model['noise_amps'] * 1e9:.1f}")
