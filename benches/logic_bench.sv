@@ -333,7 +333,7 @@ module logic_bench;
                     if (reading[0])
                         reached[(value == 15 ? 16 : 0) + value] = 1'b1;
                     if (reading[1])
-                        reached[16 + value] = 1'b1;
+                        reached[(value == 0 || value == 15 ? 16 : 0) + value] = 1'b1;
                 end
             return reached;
         endfunction

@@ -103,10 +103,12 @@ module trim_search #(
                 COMPARE: begin
                     force_hi <= 1'b0;
                     if (trial == 4'd0) begin
-                        // Only code 0 can still read high here, so the part lies
-                        // above the range. Code 15 never saw a high step, so the
-                        // part may lie below it and is rejected too.
-                        out_of_range <= step_high || (code == 4'd15);
+                        // Every other code already read low in its own trial, so
+                        // only at code 0 does a high check step put the part
+                        // above the range. Elsewhere it is noise at the threshold.
+                        // Code 15 never saw a high step, so the part may lie below
+                        // the range and is rejected too.
+                        out_of_range <= (step_high && code == 4'd0) || (code == 4'd15);
                         done         <= 1'b1;
                         state        <= FINISHED;
                     end else if (trial[0]) begin
