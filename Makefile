@@ -23,8 +23,9 @@ signoff: cosim layout
 op-record:
 	python3 benches/record_op.py > doc/operating_point.txt
 
-# Datasheet curves (doc/*.png); needs matplotlib.
-plots:
+# Datasheet curves (doc/*.png) from the extracted core at the four corners;
+# needs matplotlib and takes about 7 minutes on 2 cores.
+plots: cosim layout
 	python3 benches/plot_datasheet.py
 
 # Every bench at the crossings, outside CI; rewrites runs/crossings.txt.
