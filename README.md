@@ -87,16 +87,18 @@ make          # the main bench (power-up, trim search, 20 uA pulses) at typ
 make test     # own tests, then signoff run on each configuration in signoff/
 ```
 
-`make layout` draws the three blocks into build/, and `make layout-png` redraws doc/core_layout.png. `make crossings` runs every bench at the crossings of atrgc13_own and rewrites runs/crossings.txt (outside CI, about 10 minutes on 5 cores). `make op-record` rewrites the operating-point record and `make plots` the curves in doc/ (it needs matplotlib). The curves doc/transimpedance.png and doc/pulse.png are still those of the first cut (commit 6d4cc1b) and were not redrawn.
+`make layout` draws the three blocks into build/, and `make layout-png` redraws doc/core_layout.png. `make crossings` runs every bench at the crossings of atrgc13_own and rewrites runs/crossings.txt (outside CI, about 10 minutes on 5 cores). `make op-record` rewrites the operating-point record. `make plots` redraws the datasheet's curves in doc/ from the extracted core (outside CI, about 7 minutes on 2 cores). It needs matplotlib, which was installed here from PyPI (package matplotlib). `make logic` runs the logic bench and the reset test, and `make flow` takes trim_search through the stock OpenROAD flow into build/flow/.
 
-The project needs the sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off; today the runs end in SIGNOFF OPEN, because the items in signoff/pending are open. It also needs ngspice 45 with d_cosim and Icarus Verilog 13, and the IHP SG13G2 kit under `PDK_ROOT`.
+The project needs the sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off; today the runs end in SIGNOFF OPEN, because the items in signoff/pending are open. It also needs ngspice 45 with d_cosim, Icarus Verilog 13, Verilator 5, KLayout, OpenROAD-flow-scripts under `FLOW_HOME`, and the IHP SG13G2 kit under `PDK_ROOT`.
 
 ## Files
 
 - cells/: one subcircuit a file, with the reason for each size beside the device
 - rtl/: trim_search and its d_cosim wrapper
-- benches/: main, trim, overload, op and bias benches, the tester shared by main and trim, the trim array's own deck, one deck for each drawn block, and the crossing script
+- model/: the real-number model of the macro
+- benches/: main, trim, overload, op and bias benches, the tester shared by main and trim, the trim array's own deck, one deck for each drawn block, the model bench and its harness, the logic bench and reset test, the flow script, the curve generator and the crossing script
+- flow/: configuration and SDC of trim_search for the stock OpenROAD flow
 - layout/: the layout script of the drawn blocks and the generator of their picture
-- tests/: unit tests of the trim bench's measurements, the Icarus unit test and co-simulation deck of the search, and the planted faults
-- doc/: design review, design notes, operating point and curves
+- tests/: unit tests of the trim, model and flow benches' measurements, the Icarus unit test and co-simulation deck of the search, and the planted faults
+- doc/: datasheet, design review, design notes, operating point and curves
 - runs/: the bandwidth attempts and the crossing record
