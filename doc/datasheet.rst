@@ -108,6 +108,258 @@ threshold (the part lies above the range even at code 0) or when the search
 kept every bit (code 15, the part may lie below the range). A whole search takes
 165 cycles, 16.5 us at 10 MHz. The code is held until the next start or reset.
 
+Results
+-------
+
+The figures below are from the CI run of commit 8e3194e on 2026-12-22, in a clean
+clone with an empty HOME. In the models configuration atrgc13 the drawn core
+(rgc_input, interstage, trim_array) is simulated from its extracted layout and
+the other blocks from their schematics with estimated wire loads ("extracted
+core"). Rows marked own belong to the configuration atrgc13_own, which
+simulates every schematic at the four corners, the skewed corners at -40 C and
+the crossings. Each value is the worst over the corners that the row names, and
+the mismatch rows take 8 fixed seeds at typ. The README gives the same table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Value
+     - Corner
+     - View
+     - Run
+   * - pulse_typical
+     - 44.8 to 56.3 mV
+     - 51.23 mV
+     - typ
+     - extracted core
+     - CI 8e3194e, atrgc13
+   * - pulse
+     - 44.8 to 56.3 mV
+     - 53.06 mV
+     - slow_hot
+     - extracted core
+     - CI 8e3194e, atrgc13
+   * - startup
+     - 10 us or less
+     - 6.51 us
+     - slow_cold
+     - extracted core
+     - CI 8e3194e, atrgc13
+   * - power
+     - 9.6 mW or less
+     - 3.47 mW
+     - typ
+     - extracted core
+     - CI 8e3194e, atrgc13
+   * - zt_trimmed
+     - 67 to 69 dBohm
+     - 68.12 to 68.34 dBohm
+     - all four
+     - extracted core
+     - CI 8e3194e, atrgc13
+   * - zt_trimmed_mismatch
+     - 67 to 69 dBohm
+     - 68.04 to 68.40 dBohm
+     - typ
+     - extracted core
+     - CI 8e3194e, atrgc13
+   * - trim_range
+     - 2.4 dB or more
+     - 2.78 dB
+     - fast_cold
+     - extracted core
+     - CI 8e3194e, atrgc13
+   * - zt_untrimmed_spread
+     - reported
+     - 67.46 to 68.33 dBohm (mean less and plus 3 sigma)
+     - typ
+     - extracted core
+     - CI 8e3194e, atrgc13
+   * - bandwidth
+     - 700 MHz or more
+     - 314 MHz, not met
+     - slow_hot, code 15
+     - extracted core
+     - CI 8e3194e, atrgc13
+   * - peaking
+     - 1.0 dB or less
+     - 0.29 dB
+     - slow_cold
+     - extracted core
+     - CI 8e3194e, atrgc13
+   * - overshoot
+     - 15% or less
+     - 7.7%
+     - slow_cold
+     - extracted core
+     - CI 8e3194e, atrgc13
+   * - noise
+     - 350 nA or less
+     - 281 nA
+     - slow_hot
+     - extracted core
+     - CI 8e3194e, atrgc13
+   * - noise_stretch
+     - 250 nA or less
+     - 281 nA, not met (stretch)
+     - slow_hot
+     - extracted core
+     - CI 8e3194e, atrgc13
+   * - overload_recovery
+     - 10 ns or less (stretch)
+     - 7.85 ns
+     - slow_cold
+     - extracted core
+     - CI 8e3194e, atrgc13
+   * - model_gain
+     - 0.5 dB or less
+     - 0.124 dB
+     - fast_cold
+     - model against extracted core
+     - CI 8e3194e, atrgc13
+   * - logic_bench
+     - 0 failures
+     - 0 failed checks over 188 dies
+     - none (RTL and model)
+     - model
+     - CI 8e3194e, atrgc13
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     - none (RTL)
+     - RTL in Icarus
+     - CI 8e3194e, atrgc13
+   * - flow_setup
+     - 0 ns or more
+     - 79.14 ns
+     - slow and fast library corners, 5% derate
+     - routed trim_search
+     - CI 8e3194e, atrgc13
+   * - flow_hold
+     - 0 ns or more
+     - 0.168 ns
+     - slow and fast library corners, 5% derate
+     - routed trim_search
+     - CI 8e3194e, atrgc13
+   * - flow_routing
+     - 0 violations
+     - 0
+     - none
+     - routed trim_search
+     - CI 8e3194e, atrgc13
+   * - zt_held (own)
+     - 67 to 69 dBohm
+     - 67.11 to 69.03 dBohm, not met at ff, 1.32 V, -40 C, high resistors
+     - 12 corners
+     - schematic
+     - CI 8e3194e, atrgc13_own
+   * - zt_held_mismatch (own)
+     - 67 to 69 dBohm
+     - 68.03 to 68.33 dBohm
+     - typ
+     - schematic
+     - CI 8e3194e, atrgc13_own
+   * - m2_headroom, m2_headroom_test (own)
+     - 50 mV or more
+     - 62.1 mV, 62.6 mV at 25 uA
+     - fs, 1.08 V, 125 C
+     - schematic
+     - CI 8e3194e, atrgc13_own
+   * - m4_headroom (own)
+     - 50 mV or more
+     - 181 mV
+     - ff, 1.08 V, 125 C, low resistors
+     - schematic
+     - CI 8e3194e, atrgc13_own
+   * - bias_startup (own)
+     - 2 us or less
+     - 1.17 us
+     - slow_hot
+     - schematic
+     - CI 8e3194e, atrgc13_own
+   * - bias_loop (own)
+     - 10% or less
+     - 2.4%
+     - fast_cold
+     - schematic
+     - CI 8e3194e, atrgc13_own
+   * - offset (own)
+     - 30 mV or less
+     - 13.2 mV
+     - typ
+     - schematic
+     - CI 8e3194e, atrgc13_own
+   * - array_range_up (own)
+     - 2.4 dB or more
+     - 2.50 dB
+     - sf, 1.08 V, -40 C
+     - schematic
+     - CI 8e3194e, atrgc13_own
+   * - array_range_down (own)
+     - 2.4 dB or more
+     - 2.19 dB, not met
+     - sf, 1.08 V, -40 C
+     - schematic
+     - CI 8e3194e, atrgc13_own
+   * - array_step, array_monotonic (own)
+     - 0.6 dB or less, 0.1 dB or more
+     - 0.507 dB, 0.242 dB
+     - 12 corners
+     - schematic
+     - CI 8e3194e, atrgc13_own
+   * - array_step_mismatch, array_monotonic_mismatch (own)
+     - 0.6 dB or less, 0.1 dB or more
+     - 0.612 dB and 0.077 dB, not met
+     - typ
+     - schematic
+     - CI 8e3194e, atrgc13_own
+
+
+The bandwidth at the found code, code 0 and code 15 is 699, 969 and 423 MHz at
+typ, 509, 707 and 314 MHz at slow_hot, 699, 950 and 387 MHz at slow_cold, and
+675, 1245 and 531 MHz at fast_cold. The bandwidth row is not met, and the
+attempts so far are recorded in the bandwidth record under runs/. The own rows
+that miss are listed with their reasons in signoff/pending.
+
+The model bench prints the model's figures beside the transistors' at the code
+that the model's own search finds. Only the midband gain is judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Midband, model / transistors (dBohm)
+     - -3 dB, model / transistors (MHz)
+     - Noise, model / transistors (nA)
+     - Rest level, model / transistors (V)
+   * - typ
+     - 10
+     - 68.65 / 68.55
+     - 655 / 616
+     - 255 / 274
+     - 0.317 / 0.329
+   * - slow_hot
+     - 8
+     - 68.42 / 68.34
+     - 490 / 509
+     - 241 / 281
+     - 0.256 / 0.262
+   * - slow_cold
+     - 9
+     - 68.63 / 68.68
+     - 671 / 687
+     - 221 / 232
+     - 0.251 / 0.236
+   * - fast_cold
+     - 12
+     - 68.43 / 68.31
+     - 809 / 675
+     - 265 / 270
+     - 0.371 / 0.396
+
 Real-number model
 -----------------
 
@@ -163,5 +415,47 @@ figure gain_error_db is the difference of the two midband values.
 The model has no low-frequency doublet, so its DC step equals its midband value.
 On the transistors the DC step reads 0.24 to 0.44 dB above the midband value,
 and the blocks on their own show only -0.08 to 0.20 dB of it (model bench,
-dc_over_midband figures). The model's search can so end one code above the
+dc_over_midband figures, CI run of commit 8e3194e). The model's search can so end one code above the
 transistors' search.
+
+Curves
+------
+
+The curves are drawn by benches/plot_datasheet.py (`make plots`) from the
+extracted core, at commit 30780cb. Each picture names its run in its footnote.
+The circuits have not changed since that commit.
+
+.. figure:: transimpedance.png
+
+   Transimpedance at codes 0, found and 15, at typ (solid) and slow_hot
+   (dashed). The found code comes from the search on the transistors, 9 at typ
+   and 8 at slow_hot. At the found code the -3 dB point is 699 MHz at typ and
+   509 MHz at slow_hot, and code 15 reaches only 423 and 314 MHz.
+
+.. figure:: pulse.png
+
+   Output for a 20 uA, 5 ns photocurrent pulse with 200 ps edges at the found
+   code, 51.2 mV at typ and 53.0 mV at slow_hot.
+
+.. figure:: noise.png
+
+   Input-referred noise current density at the found code. Integrated from
+   1 MHz to 2 GHz it gives 286 nA at typ and 281 nA at slow_hot.
+
+.. figure:: temperature.png
+
+   Transimpedance at 10 MHz with code 9, found by a search at 27 C and 1.2 V on
+   the typical process, held from -40 C to 125 C at three supplies. It reads
+   68.12 to 68.20 dBohm at 1.2 V, 67.14 to 67.24 dBohm at 1.08 V and 68.87 to
+   69.02 dBohm at 1.32 V, so the held code leaves the 67 to 69 dBohm window by
+   0.02 dB at 1.32 V and 125 C.
+
+.. figure:: trim_steps.png
+
+   Transimpedance at 10 MHz against the code at the four corners, with the
+   found code circled.
+
+.. figure:: core_layout.png
+
+   The drawn core: rgc_input, interstage and trim_array (layout/core.py,
+   `make layout-png`).

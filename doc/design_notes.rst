@@ -211,3 +211,14 @@ with only capacitance on it. The trim search on the extracted core then took
 14 minutes against 40 s on the schematic. `rshunt=1e12` in atrgc13's spice
 options puts 1 TOhm from every node to ground and brought a 3 us slice of the
 search from 104 s to 16 s.
+
+Check trial rejected trimmable dies under noise
+-----------------------------------------------
+The first check trial set out_of_range whenever the step at the found code
+still read high. In the logic bench of commit 1a8c88a, with the model's input
+noise on, 14 of 64 dies were rejected at codes 1 to 14, because the check
+re-reads a step that lies within about two sigma of the threshold. Every code above 0 already read
+low in the trial that set its lowest bit, so a high check step there is noise.
+out_of_range is now set only by a high check step at code 0 or by a search that
+ends at code 15, and the logic bench accepts either reading only within four
+sigma of the threshold.

@@ -139,9 +139,10 @@ Its findings, with what we changed:
    * - 16
      - The search raises done on an out-of-range result.
      - costs test coverage
-     - Not built yet (the final check trial and out-of-range output belong to
-       the logic work).
-     - signoff/pending, logic-bench
+     - A check trial at the found code, and out_of_range with done when the
+       check step at code 0 is still high or when the search ends at code 15.
+     - row logic_bench (dies beyond the range on both sides); trim_search's
+       unit test
    * - 17
      - `make` alone built only the co-simulation image.
      - blocks the README's main command
