@@ -26,11 +26,12 @@ module logic_bench;
     // From benches/model.py at typ.
     localparam real INPUT_GAIN       = 9.913192000e-01;
     localparam real INPUT_POLE_HZ    = 1.448396000e+09;
-    localparam real FIXED_SIEMENS    = 6.294853711e-04;
-    localparam real LEG3_SIEMENS     = 3.269284030e-04;
-    localparam real LEG2_SIEMENS     = 1.605021574e-04;
-    localparam real LEG1_SIEMENS     = 8.035247167e-05;
-    localparam real LEG0_SIEMENS     = 3.866633971e-05;
+    localparam real FIXED_SIEMENS    = 5.660076928e-04;
+    localparam real LEG3_SIEMENS     = 2.563939057e-04;
+    localparam real LEG2_SIEMENS     = 1.284277583e-04;
+    localparam real LEG1_SIEMENS     = 6.494867513e-05;
+    localparam real LEG0_SIEMENS     = 3.142261502e-05;
+    localparam real LOOP_OHMS        = 1.981419197e+02;
     localparam real STAGE_GBW_OHM_HZ = 9.719924546e+11;
     localparam real POST_GAIN        = 2.263549905e+00;
     localparam real REST_VOLTS       = 3.165289481e-01;
@@ -112,6 +113,14 @@ module logic_bench;
                      + (trim[1] ? 0.0 : leg1) + (trim[0] ? 0.0 : leg0);
     endfunction
 
+    function automatic real stage_ohms(input logic [3:0] trim, input real fixed,
+                                       input real leg3, input real leg2,
+                                       input real leg1, input real leg0);
+        real siemens;
+        siemens = conductance(trim, fixed, leg3, leg2, leg1, leg0);
+        return 1.0 / (siemens * (1.0 + siemens * LOOP_OHMS));
+    endfunction
+
     function automatic logic [3:0] edge_code(input int die);
         case ((die - SWEEP_DIES) / 2)
             0:       return 4'd0;
@@ -130,23 +139,23 @@ module logic_bench;
     function automatic real post_gain(input int die);
         real nominal_code8;
         real target_ohms;
-        real edge_siemens;
+        real edge_ohms;
 
-        nominal_code8 = conductance(4'd8, FIXED_SIEMENS, LEG3_SIEMENS, LEG2_SIEMENS,
-                                    LEG1_SIEMENS, LEG0_SIEMENS);
+        nominal_code8 = stage_ohms(4'd8, FIXED_SIEMENS, LEG3_SIEMENS, LEG2_SIEMENS,
+                                   LEG1_SIEMENS, LEG0_SIEMENS);
         case (group(die))
             SWEEP:
                 target_ohms = 10.0 ** ((SWEEP_LOW_DB + SWEEP_STEP_DB * die) / 20.0);
             EDGE: begin
-                edge_siemens = conductance(edge_code(die), FIXED_SIEMENS, LEG3_SIEMENS,
-                                           LEG2_SIEMENS, LEG1_SIEMENS, LEG0_SIEMENS);
-                target_ohms  = THRESHOLD / STEP_CURRENT * (die % 2 ? 1.0 + EDGE_MARGIN : 1.0 - EDGE_MARGIN)
-                             * edge_siemens / nominal_code8;
+                edge_ohms   = stage_ohms(edge_code(die), FIXED_SIEMENS, LEG3_SIEMENS,
+                                         LEG2_SIEMENS, LEG1_SIEMENS, LEG0_SIEMENS);
+                target_ohms = THRESHOLD / STEP_CURRENT * (die % 2 ? 1.0 + EDGE_MARGIN : 1.0 - EDGE_MARGIN)
+                            * nominal_code8 / edge_ohms;
             end
             default:
                 target_ohms = 10.0 ** ((SWEEP_LOW_DB + (SWEEP_HIGH_DB - SWEEP_LOW_DB) * uniform(die, 100)) / 20.0);
         endcase
-        return target_ohms * nominal_code8 / INPUT_GAIN * offset(die, 9, GAIN_SIGMA);
+        return target_ohms / nominal_code8 / INPUT_GAIN * offset(die, 9, GAIN_SIGMA);
     endfunction
 
     // SHARED BENCH STATE
@@ -224,6 +233,7 @@ module logic_bench;
             .LEG2_SIEMENS     (DIE_LEG2),
             .LEG1_SIEMENS     (DIE_LEG1),
             .LEG0_SIEMENS     (DIE_LEG0),
+            .LOOP_OHMS        (LOOP_OHMS),
             .STAGE_GBW_OHM_HZ (DIE_GBW_OHM_HZ),
             .POST_GAIN        (DIE_POST_GAIN),
             .REST_VOLTS       (DIE_REST_VOLTS),
@@ -256,7 +266,7 @@ module logic_bench;
         // EXPECTED OUTCOME
         function automatic real step_volts(input logic [3:0] trim);
             return DIE_INPUT_GAIN * DIE_POST_GAIN * STEP_CURRENT
-                 / conductance(trim, DIE_FIXED, DIE_LEG3, DIE_LEG2, DIE_LEG1, DIE_LEG0);
+                 * stage_ohms(trim, DIE_FIXED, DIE_LEG3, DIE_LEG2, DIE_LEG1, DIE_LEG0);
         endfunction
 
         // Sigma of the held step, from the stationary covariance of the model's
@@ -273,7 +283,7 @@ module logic_bench;
 
             if (!NOISY_DIE)
                 return 0.0;
-            siemens        = conductance(trim, DIE_FIXED, DIE_LEG3, DIE_LEG2, DIE_LEG1, DIE_LEG0);
+            siemens        = 1.0 / stage_ohms(trim, DIE_FIXED, DIE_LEG3, DIE_LEG2, DIE_LEG1, DIE_LEG0);
             input_factor   = $exp(-2.0 * PI * DIE_INPUT_POLE_HZ * STEP_PS * 1e-12);
             stage_factor   = $exp(-2.0 * PI * DIE_GBW_OHM_HZ * siemens * STEP_PS * 1e-12);
             drive          = (1.0 - input_factor) * DIE_INPUT_GAIN

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model/atrgc13_model.sv"
 HARNESS = ROOT / "benches/model_bench.sv"
 STEP_CURRENT = 20e-6
-LEG_CODES = {"fixed": 15, "leg3": 7, "leg2": 11, "leg1": 13, "leg0": 14}  # only that leg on
+LEG_CODES = {"fixed": 15, "leg3": 7, "leg2": 11, "leg1": 13, "leg0": 14}  # the fixed leg and one more
 AGREEMENT = 1e-6  # relative, Icarus against Verilator
 NOISE_BAND_HZ = 2e9 - 1e6
 
@@ -206,11 +206,9 @@ def input_stage(a_level):
 
 
 def inter_stage(vdd, a_level, source):
-    legs = ""
-    for name, code in LEG_CODES.items():
-        legs += bit_levels(LEG_RUN.replace("NAME", name), code, vdd)
-    # The stage's remaining runs are at code 8.
-    legs += bit_levels(LEG_RUN.replace("NAME", "untrimmed"), 8, vdd)
+    # Code 8 comes last, so the stage's remaining runs are at code 8.
+    codes = [code for code in range(16) if code != 8] + [8]
+    legs = "".join(bit_levels(LEG_RUN.replace("NAME", f"code{code}"), code, vdd) for code in codes)
     values = {
         "LEG_RUNS": legs,
         "CODE_SOURCES": code_sources(8, vdd),
@@ -219,8 +217,8 @@ def inter_stage(vdd, a_level, source):
         "A_LEVEL": a_level,
     }
     deck = block_deck("atrgc13 model, inter-stage and trim array", INTER_STAGE, values)
-    names = [f"ohms_{name}" for name in LEG_CODES] + [
-        "ohms_untrimmed", "stage_ohms_dc", "stage_ohms", "stage_pole_hz", "stage_noise", "output_ohms"]
+    names = [f"ohms_code{code}" for code in codes] + [
+        "stage_ohms_dc", "stage_ohms", "stage_pole_hz", "stage_noise", "output_ohms"]
     return read_values(run(deck, "model_stage"), names)
 
 
@@ -240,14 +238,65 @@ def macro(code, vdd):
 
 # MODEL PARAMETERS
 
-def leg_siemens(ohms):
-    """Leg conductances from the stage's transimpedance with the fixed leg alone and with one leg more."""
-    fixed = 1 / ohms["fixed"]
-    legs = {name: 1 / ohms[name] - fixed for name in ohms if name != "fixed"}
-    for name, siemens in legs.items():
-        if not siemens > 0:
-            raise BenchError(f"{name} adds {siemens} S to the fixed leg")
+def array_conductance(ohms, loop_ohms):
+    """G from the stage's transimpedance, where 1/Z = G (1 + G R)."""
+    if loop_ohms == 0:
+        return 1 / ohms
+    return (math.sqrt(1 + 4 * loop_ohms / ohms) - 1) / (2 * loop_ohms)
+
+
+def conductance(code, fixed, legs):
+    """The array equation: the fixed leg and every leg whose bit is clear."""
+    return fixed + sum(legs[f"leg{bit}"] for bit in range(4) if not code >> bit & 1)
+
+
+def stage_ohms(code, fixed, legs, loop_ohms):
+    siemens = conductance(code, fixed, legs)
+    return 1 / (siemens * (1 + siemens * loop_ohms))
+
+
+def legs_at(ohms_by_code, loop_ohms):
+    """Leg conductances from codes with the fixed leg alone and with one leg more."""
+    siemens = {name: array_conductance(ohms_by_code[code], loop_ohms) for name, code in LEG_CODES.items()}
+    fixed = siemens.pop("fixed")
+    legs = {name: value - fixed for name, value in siemens.items()}
+    for name, value in legs.items():
+        if not value > 0:
+            raise BenchError(f"{name} adds {value} S to the fixed leg")
     return fixed, legs
+
+
+def stage_fit(ohms_by_code):
+    """Legs and loop resistance that also give the stage's transimpedance at code 0, by bisection."""
+    def excess(loop_ohms):
+        fixed, legs = legs_at(ohms_by_code, loop_ohms)
+        return stage_ohms(0, fixed, legs, loop_ohms) - ohms_by_code[0]
+
+    if excess(0) < 0:
+        raise BenchError("code 0 reads above the sum of its legs, so no loop resistance fits")
+    low, high = 0.0, 1.0
+    while excess(high) > 0:
+        high *= 2
+        if high > 1e9:
+            raise BenchError("no loop resistance up to 1 GOhm fits code 0")
+    for _ in range(100):
+        middle = (low + high) / 2
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    loop_ohms = (low + high) / 2
+    return (*legs_at(ohms_by_code, loop_ohms), loop_ohms)
+
+
+def stage_codes(stage):
+    return {code: stage[f"ohms_code{code}"] for code in range(16)}
+
+
+def leg_law_error(ohms_by_code, fixed, legs, loop_ohms):
+    """Largest difference in dB between the stage's measured transimpedance and the array equation."""
+    return max(abs(decibels(ohms / stage_ohms(code, fixed, legs, loop_ohms)))
+               for code, ohms in ohms_by_code.items())
 
 
 def noise_density(a_noise, stage_noise, stage_ohms, input_gain, band_hz):
@@ -257,7 +306,7 @@ def noise_density(a_noise, stage_noise, stage_ohms, input_gain, band_hz):
 
 
 def parameters(source, stage, post):
-    fixed, legs = leg_siemens({name: stage[f"ohms_{name}"] for name in LEG_CODES})
+    fixed, legs, loop_ohms = stage_fit(stage_codes(stage))
     return {
         "INPUT_GAIN": source["input_gain"],
         "INPUT_POLE_HZ": source["input_pole_hz"],
@@ -266,6 +315,7 @@ def parameters(source, stage, post):
         "LEG2_SIEMENS": legs["leg2"],
         "LEG1_SIEMENS": legs["leg1"],
         "LEG0_SIEMENS": legs["leg0"],
+        "LOOP_OHMS": loop_ohms,
         "STAGE_GBW_OHM_HZ": stage["stage_ohms"] * stage["stage_pole_hz"],
         "POST_GAIN": post["cs1_gain"] * post["cs2_gain"] * post["buffer_gain"],
         "REST_VOLTS": post["rest_level"],
@@ -329,6 +379,7 @@ def main():
     stage = inter_stage(vdd, level["a_level"], source)
     post = output_stages(level["d_level"], stage["output_ohms"])
     model = run_model(parameters(source, stage, post))
+    law_error = leg_law_error(stage_codes(stage), *stage_fit(stage_codes(stage)))
     code = found_code(model["code"])
     transistors = macro(code, vdd)
 
@@ -337,6 +388,7 @@ def main():
     print(f"zt_model_db = {decibels(model['zt_ohms']):.4f}")
     print(f"zt_transistors_db = {decibels(transistors['macro_ohms']):.4f}")
     print(f"gain_error_db = {gain_error(model['zt_ohms'], transistors['macro_ohms']):.4f}")
+    print(f"leg_law_error_db = {law_error:.4f}")
     print(f"bw_model_mhz = {model['bw_hz'] / 1e6:.1f}")
     print(f"bw_transistors_mhz = {transistors['macro_bw_hz'] / 1e6:.1f}")
     print(f"noise_model_na = {model['noise_amps'] * 1e9:.1f}")

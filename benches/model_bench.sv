@@ -54,6 +54,7 @@ module model_bench;
         .LEG2_SIEMENS     (LEG2_SIEMENS),
         .LEG1_SIEMENS     (LEG1_SIEMENS),
         .LEG0_SIEMENS     (LEG0_SIEMENS),
+        .LOOP_OHMS        (LOOP_OHMS),
         .STAGE_GBW_OHM_HZ (STAGE_GBW_OHM_HZ),
         .POST_GAIN        (POST_GAIN),
         .REST_VOLTS       (REST_VOLTS),

@@ -370,13 +370,13 @@ generator.
 
 * The array's conductance at a code is G = G_fixed plus the conductance of every
   leg whose bit is clear.
-* The inter-stage's transimpedance is Z_s = 1/G, and its closed-loop pole lies
-  at GBW/Z_s.
+* The inter-stage's transimpedance is Z_s = 1/(G (1 + G R_loop)), so its loop
+  gain is 1/(G R_loop), and its closed-loop pole lies at GBW/Z_s.
 * The photocurrent, with the white input noise N added, reaches node a through
   the input stage's current gain A_i and its pole.
 * d falls by Z_s times that current after the stage pole, and out falls by
   A_post times that again from its rest level.
-* The midband transimpedance is A_i A_post / G.
+* The midband transimpedance is A_i A_post Z_s.
 
 The model bench (bench model of the models configuration) takes every parameter
 from runs of the blocks on their own at the same corner, never from the whole
@@ -391,10 +391,12 @@ macro. Each block is fed from its real source and loaded with its next stage.
    * - INPUT_GAIN, INPUT_POLE_HZ
      - current gain from in to a at 10 MHz, and its -3 dB point
      - rgc_input with bias, photodiode model at in, a held at the inter-stage's level
-   * - FIXED_SIEMENS, LEG3_SIEMENS to LEG0_SIEMENS
-     - 1/Z_s with the fixed leg alone, and what each leg adds
-     - interstage and trim_array at codes 15, 7, 11, 13 and 14, loaded with cs1,
-       fed through rgc_input's output capacitance and resistance
+   * - FIXED_SIEMENS, LEG3_SIEMENS to LEG0_SIEMENS, LOOP_OHMS
+     - the fixed leg's conductance, what each leg adds, and R_loop
+     - interstage and trim_array at all 16 codes, loaded with cs1, fed through
+       rgc_input's output capacitance and resistance; codes 15, 7, 11, 13, 14
+       and 0 set the six parameters, and the largest difference over all codes
+       is printed as leg_law_error_db
    * - STAGE_GBW_OHM_HZ
      - Z_s times the stage's -3 dB point at code 8
      - the same run

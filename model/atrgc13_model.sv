@@ -8,21 +8,22 @@ module atrgc13_model #(
     parameter real INPUT_POLE_HZ = 1.45e9,
 
     // INTER-STAGE AND TRIM ARRAY
-    // Leg conductances as the closed loop sees them, so 1/G is the stage's
-    // transimpedance at 10 MHz. A set bit turns its leg off.
-    parameter real FIXED_SIEMENS  = 6.25e-4,
-    parameter real LEG3_SIEMENS   = 3.26e-4,
-    parameter real LEG2_SIEMENS   = 1.60e-4,
-    parameter real LEG1_SIEMENS   = 7.97e-5,
-    parameter real LEG0_SIEMENS   = 3.86e-5,
-    parameter real STAGE_GBW_OHM_HZ = 1.26e12,  // closed-loop pole times transimpedance
+    // A set bit turns its leg off. The stage's transimpedance at 10 MHz is
+    // 1/(G (1 + G LOOP_OHMS)), so its loop gain is 1/(G LOOP_OHMS).
+    parameter real FIXED_SIEMENS    = 5.66e-4,
+    parameter real LEG3_SIEMENS     = 2.56e-4,
+    parameter real LEG2_SIEMENS     = 1.28e-4,
+    parameter real LEG1_SIEMENS     = 6.49e-5,
+    parameter real LEG0_SIEMENS     = 3.14e-5,
+    parameter real LOOP_OHMS        = 198.0,
+    parameter real STAGE_GBW_OHM_HZ = 9.72e11,  // closed-loop pole times transimpedance
 
     // CS1, CS2 AND BUFFER
     parameter real POST_GAIN  = 2.264,  // out over d, 10 MHz
     parameter real REST_VOLTS = 0.317,  // out with no photocurrent
 
     // NOISE
-    parameter real NOISE_DENSITY = 8.0e-12,  // A/sqrt(Hz), white, at in
+    parameter real NOISE_DENSITY = 8.83e-12,  // A/sqrt(Hz), white, at in
     parameter int  SEED          = 1,
 
     parameter real STEP_PS = 10.0
@@ -52,8 +53,10 @@ module atrgc13_model #(
              + (trim[0] ? 0.0 : LEG0_SIEMENS);
     endfunction
 
-    function automatic real midband_ohms(input logic [3:0] trim);
-        return INPUT_GAIN * POST_GAIN / conductance(trim);
+    function automatic real stage_transimpedance(input logic [3:0] trim);
+        real siemens;
+        siemens = conductance(trim);
+        return 1.0 / (siemens * (1.0 + siemens * LOOP_OHMS));
     endfunction
 
     // One pole, exact for an input held over the step.
@@ -87,7 +90,7 @@ module atrgc13_model #(
     // White noise of density N over a step T has a variance of N^2 / (2 T).
     always #(STEP_PS) begin
         noise_current = noise_enable ? NOISE_DENSITY / $sqrt(2.0 * STEP) * gaussian() : 0.0;
-        stage_ohms    = 1.0 / conductance(code);
+        stage_ohms    = stage_transimpedance(code);
         stage_pole_hz = STAGE_GBW_OHM_HZ / stage_ohms;
         input_current = settle(input_current, INPUT_GAIN * (photocurrent + noise_current), INPUT_POLE_HZ);
         stage_volts   = settle(stage_volts, stage_ohms * input_current, stage_pole_hz);

@@ -8,22 +8,63 @@ import model  # noqa: E402
 from trim import BenchError  # noqa: E402
 
 
-class LegSiemens(unittest.TestCase):
-    def test_known_legs(self):
-        # fixed leg 1.6 kOhm, leg3 adds 0.4 mS, leg0 adds 0.05 mS
-        ohms = {"fixed": 1600.0, "leg3": 1 / (1 / 1600 + 4e-4), "leg0": 1 / (1 / 1600 + 5e-5)}
-        fixed, legs = model.leg_siemens(ohms)
-        self.assertAlmostEqual(fixed, 6.25e-4, places=12)
-        self.assertAlmostEqual(legs["leg3"], 4e-4, places=12)
-        self.assertAlmostEqual(legs["leg0"], 5e-5, places=12)
+FIXED = 5e-4
+LEGS = {"leg3": 3e-4, "leg2": 1.4e-4, "leg1": 6.5e-5, "leg0": 3e-5}
+
+
+def synthetic(loop_ohms):
+    return {code: model.stage_ohms(code, FIXED, LEGS, loop_ohms) for code in range(16)}
+
+
+class ArrayEquation(unittest.TestCase):
+    def test_conductance_of_clear_bits(self):
+        self.assertAlmostEqual(model.conductance(15, FIXED, LEGS), 5e-4, places=12)
+        self.assertAlmostEqual(model.conductance(7, FIXED, LEGS), 8e-4, places=12)
+        self.assertAlmostEqual(model.conductance(14, FIXED, LEGS), 5.3e-4, places=12)
+        self.assertAlmostEqual(model.conductance(0, FIXED, LEGS), 1.035e-3, places=12)
+
+    def test_loop_lowers_the_transimpedance(self):
+        # 2 kOhm of array with a loop gain of 4 (G R = 0.25) gives 1.6 kOhm
+        self.assertAlmostEqual(model.stage_ohms(15, FIXED, LEGS, 500.0), 1600.0, places=6)
+        self.assertAlmostEqual(model.array_conductance(1600.0, 500.0), 5e-4, places=12)
+        self.assertAlmostEqual(model.array_conductance(2000.0, 0.0), 5e-4, places=12)
+
+
+class StageFit(unittest.TestCase):
+    def test_recovers_legs_and_loop(self):
+        for loop_ohms in (0.0, 400.0, 1500.0):
+            fixed, legs, loop = model.stage_fit(synthetic(loop_ohms))
+            self.assertAlmostEqual(fixed, FIXED, places=9)
+            for name, value in LEGS.items():
+                self.assertAlmostEqual(legs[name], value, places=9)
+            self.assertAlmostEqual(loop, loop_ohms, delta=1e-3)
+
+    def test_code_0_above_its_legs_fails(self):
+        ohms = synthetic(0.0)
+        ohms[0] *= 1.05
+        with self.assertRaises(BenchError):
+            model.stage_fit(ohms)
 
     def test_leg_that_raises_the_resistance_fails(self):
+        ohms = synthetic(400.0)
+        ohms[7] = ohms[15] * 1.1
         with self.assertRaises(BenchError):
-            model.leg_siemens({"fixed": 1600.0, "leg3": 1700.0})
+            model.stage_fit(ohms)
 
-    def test_missing_fixed_leg_fails(self):
+    def test_missing_code_fails(self):
+        ohms = synthetic(400.0)
+        del ohms[11]
         with self.assertRaises(KeyError):
-            model.leg_siemens({"leg3": 1000.0})
+            model.stage_fit(ohms)
+
+    def test_law_error_picks_the_worst_code(self):
+        exact = synthetic(400.0)
+        self.assertAlmostEqual(model.leg_law_error(exact, FIXED, LEGS, 400.0), 0.0, places=9)
+        for low, high in ((3, 9), (9, 3)):
+            off = dict(exact)
+            off[low] *= 10 ** (0.1 / 20)
+            off[high] *= 10 ** (-0.3 / 20)
+            self.assertAlmostEqual(model.leg_law_error(off, FIXED, LEGS, 400.0), 0.3, places=6)
 
 
 class NoiseDensity(unittest.TestCase):
@@ -79,13 +120,14 @@ class Agreement(unittest.TestCase):
 class Parameters(unittest.TestCase):
     def test_midband_product(self):
         source = {"input_gain": 0.99, "input_pole_hz": 1.4e9, "a_noise": 1e-7}
-        stage = {"ohms_fixed": 1600.0, "ohms_leg3": 1050.0, "ohms_leg2": 1270.0, "ohms_leg1": 1420.0,
-                 "ohms_leg0": 1510.0, "stage_ohms": 1100.0, "stage_pole_hz": 1.1e9, "stage_noise": 2e-4}
+        stage = {f"ohms_code{code}": ohms for code, ohms in synthetic(400.0).items()}
+        stage.update({"stage_ohms": 1100.0, "stage_pole_hz": 1.1e9, "stage_noise": 2e-4})
         post = {"cs1_gain": 1.4, "cs2_gain": 1.9, "buffer_gain": 0.8, "rest_level": 0.32}
         values = model.parameters(source, stage, post)
         self.assertAlmostEqual(values["POST_GAIN"], 2.128, places=9)
         self.assertAlmostEqual(values["STAGE_GBW_OHM_HZ"], 1.21e12, places=0)
-        self.assertAlmostEqual(1 / (values["FIXED_SIEMENS"] + values["LEG3_SIEMENS"]), 1050.0, places=6)
+        self.assertAlmostEqual(values["LEG3_SIEMENS"], 3e-4, places=9)
+        self.assertAlmostEqual(values["LOOP_OHMS"], 400.0, delta=1e-3)
         self.assertTrue(math.isfinite(values["NOISE_DENSITY"]))
 
 
