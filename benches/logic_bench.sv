@@ -5,9 +5,7 @@
 module logic_bench;
 
     // TESTER
-    localparam real THRESHOLD    = 54.9e-3;
-    localparam real LOW_CURRENT  = 5e-6;
-    localparam real HIGH_CURRENT = 25e-6;
+    `include "tester.svh"
     localparam real STEP_CURRENT = HIGH_CURRENT - LOW_CURRENT;
     localparam real STEP_PS      = 10.0;  // the model's step
 
@@ -23,7 +21,7 @@ module logic_bench;
     localparam int HOLD_CYCLES    = 20;
 
     // TYPICAL MODEL PARAMETERS
-    // From benches/model.py at typ.
+    // Printed by the model bench at typ in the CI run of commit 390e3a8.
     localparam real INPUT_GAIN       = 9.913192000e-01;
     localparam real INPUT_POLE_HZ    = 1.448396000e+09;
     localparam real FIXED_SIEMENS    = 5.660076928e-04;

@@ -2,18 +2,16 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from trim import BenchError, decibels, preamble, read_values, run  # noqa: E402
+from trim import BenchError, decibels, preamble, read_values, run, with_code  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model/atrgc13_model.sv"
 HARNESS = ROOT / "benches/model_bench.sv"
-STEP_CURRENT = 20e-6
 LEG_CODES = {"fixed": 15, "leg3": 7, "leg2": 11, "leg1": 13, "leg0": 14}  # the fixed leg and one more
 AGREEMENT = 1e-6  # relative, Icarus against Verilator
 NOISE_BAND_HZ = 2e9 - 1e6
@@ -179,12 +177,6 @@ def code_sources(code, vdd):
     return "\n".join(f"Vt{bit} t{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4))
 
 
-def bit_levels(text, code, vdd):
-    for bit in range(4):
-        text = text.replace(f"BIT{bit}", str(vdd if code >> bit & 1 else 0))
-    return text
-
-
 def block_deck(title, body, values):
     deck = preamble(title) + body
     for key, value in values.items():
@@ -208,7 +200,7 @@ def input_stage(a_level):
 def inter_stage(vdd, a_level, source):
     # Code 8 comes last, so the stage's remaining runs are at code 8.
     codes = [code for code in range(16) if code != 8] + [8]
-    legs = "".join(bit_levels(LEG_RUN.replace("NAME", f"code{code}"), code, vdd) for code in codes)
+    legs = "".join(with_code(LEG_RUN.replace("NAME", f"code{code}"), code) for code in codes)
     values = {
         "LEG_RUNS": legs,
         "CODE_SOURCES": code_sources(8, vdd),
@@ -305,8 +297,8 @@ def noise_density(a_noise, stage_noise, stage_ohms, input_gain, band_hz):
     return at_a / input_gain / math.sqrt(band_hz)
 
 
-def parameters(source, stage, post):
-    fixed, legs, loop_ohms = stage_fit(stage_codes(stage))
+def parameters(source, stage, post, fit):
+    fixed, legs, loop_ohms = fit
     return {
         "INPUT_GAIN": source["input_gain"],
         "INPUT_POLE_HZ": source["input_pole_hz"],
@@ -339,11 +331,12 @@ def run_model(values):
     lines = [f"localparam real {name} = {value:.9e};" for name, value in values.items()]
     (folder / "model_parameters.svh").write_text("// Written by benches/model.py.\n" + "\n".join(lines) + "\n")
     sources = [str(HARNESS), str(MODEL), str(ROOT / "rtl/trim_search.sv")]
+    includes = [f"-I{folder}", f"-I{ROOT / 'benches'}"]
 
-    simulate(["iverilog", "-g2012", "-Wall", "-Wno-timescale", f"-I{folder}", "-s", "model_bench",
+    simulate(["iverilog", "-g2012", "-Wall", "-Wno-timescale", *includes, "-s", "model_bench",
               "-o", "model_bench.vvp", *sources], "icarus_build", folder)
     icarus = simulate(["vvp", "-n", "model_bench.vvp"], "icarus", folder)
-    simulate(["verilator", "--binary", "--timing", "-Wall", "-Wno-DECLFILENAME", f"-I{folder}",
+    simulate(["verilator", "--binary", "--timing", "-Wall", "-Wno-DECLFILENAME", *includes,
               "--top-module", "model_bench", "-Mdir", "verilator", "-o", "model_bench", *sources],
              "verilator_build", folder)
     verilator = simulate(["verilator/model_bench"], "verilator", folder)
@@ -378,8 +371,10 @@ def main():
     source = input_stage(level["a_level"])
     stage = inter_stage(vdd, level["a_level"], source)
     post = output_stages(level["d_level"], stage["output_ohms"])
-    model = run_model(parameters(source, stage, post))
-    law_error = leg_law_error(stage_codes(stage), *stage_fit(stage_codes(stage)))
+    fit = stage_fit(stage_codes(stage))
+    values = parameters(source, stage, post, fit)
+    model = run_model(values)
+    law_error = leg_law_error(stage_codes(stage), *fit)
     code = found_code(model["code"])
     transistors = macro(code, vdd)
 
@@ -396,7 +391,7 @@ def main():
     print(f"rest_model_v = {model['rest_volts']:.4f}")
     print(f"rest_transistors_v = {transistors['macro_rest']:.4f}")
     blocks_dc = source["input_gain_dc"] * stage["stage_ohms_dc"] * post["post_gain_dc"]
-    blocks_midband = source["input_gain"] * stage["stage_ohms"] * post["cs1_gain"] * post["cs2_gain"] * post["buffer_gain"]
+    blocks_midband = values["INPUT_GAIN"] * stage["stage_ohms"] * values["POST_GAIN"]
     print(f"dc_over_midband_blocks_db = {decibels(blocks_dc / blocks_midband):.4f}")
     print(f"dc_over_midband_transistors_db = {decibels(transistors['macro_ohms_dc'] / transistors['macro_ohms']):.4f}")
 

@@ -5,10 +5,8 @@
 module model_bench;
 
     `include "model_parameters.svh"
+    `include "tester.svh"
 
-    localparam real THRESHOLD      = 54.9e-3;  // the tester's comparator
-    localparam real LOW_CURRENT    = 5e-6;
-    localparam real HIGH_CURRENT   = 25e-6;
     localparam real CLOCK_PS       = 100000.0;  // 10 MHz tester clock
     localparam real SIGNAL_AMPS    = 1e-6;
     localparam real MIDBAND_HZ     = 10e6;

@@ -21,6 +21,7 @@ Chold_high held_high 0 1p
 * ends up to one step below its threshold. At 1.08 V a held code reads up to 1.1 dB
 * lower than at 1.2 V, and at 1.32 V about 0.5 dB higher, so 54.9 mV (68.8 dBohm)
 * aims the trimmed 10 MHz value at 68.3 dBohm, the middle of that spread.
+* benches/tester.svh gives the SystemVerilog benches the same currents and threshold.
 Bcompare step_high_a 0 v=0.5 + 0.5*tanh((v(held_low) - v(held_high) - 54.9m)/0.2m)
 Benable enable 0 v=1 - v(finished)
 

@@ -222,3 +222,13 @@ low in the trial that set its lowest bit, so a high check step there is noise.
 out_of_range is now set only by a high check step at code 0 or by a search that
 ends at code 15, and the logic bench accepts either reading only within four
 sigma of the threshold.
+
+Model's array law missed code 0 by 0.26 dB
+------------------------------------------
+The first model took the inter-stage's transimpedance as 1/G, with the leg
+conductances taken from codes 15, 7, 11, 13 and 14. Measured at all 16 codes
+at slow_hot, code 0 read 0.26 dB below that law, and the error grew with every
+leg switched on, because a lower feedback resistance lowers the loop gain. The
+law is now 1/(G (1 + G R_loop)), with R_loop fitted so that code 0 also holds,
+and the model bench prints the largest difference over all codes
+(leg_law_error_db, 0.017 to 0.033 dB in the CI run of commit 390e3a8).

@@ -40,9 +40,9 @@ cosim-test: $(COSIM_IMAGE)
 LOGIC_BENCH_IMAGE := $(RTL_BUILD)/logic_bench.vvp
 LOGIC_RESET_IMAGE := $(RTL_BUILD)/logic_reset.vvp
 
-$(LOGIC_BENCH_IMAGE): $(ROOT)/benches/logic_bench.sv $(ROOT)/model/atrgc13_model.sv $(RTL_SOURCES)
+$(LOGIC_BENCH_IMAGE): $(ROOT)/benches/logic_bench.sv $(ROOT)/model/atrgc13_model.sv $(RTL_SOURCES) $(ROOT)/benches/tester.svh
 	mkdir -p $(@D)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s logic_bench -o $@ $^
+	$(IVERILOG) $(IVERILOG_FLAGS) -I$(ROOT)/benches -s logic_bench -o $@ $(filter %.sv,$^)
 
 $(LOGIC_RESET_IMAGE): $(ROOT)/benches/logic_reset.sv $(RTL_SOURCES)
 	mkdir -p $(@D)

@@ -112,7 +112,8 @@ module trim_search #(
                         done         <= 1'b1;
                         state        <= FINISHED;
                     end else if (trial[0]) begin
-                        // Check trial at the found code.
+                        // Check trial at the found code. It runs at every code,
+                        // so that a search always takes the same time.
                         code  <= decided;
                         trial <= 4'd0;
                         state <= SETTLE_LOW;

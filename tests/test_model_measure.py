@@ -123,7 +123,7 @@ class Parameters(unittest.TestCase):
         stage = {f"ohms_code{code}": ohms for code, ohms in synthetic(400.0).items()}
         stage.update({"stage_ohms": 1100.0, "stage_pole_hz": 1.1e9, "stage_noise": 2e-4})
         post = {"cs1_gain": 1.4, "cs2_gain": 1.9, "buffer_gain": 0.8, "rest_level": 0.32}
-        values = model.parameters(source, stage, post)
+        values = model.parameters(source, stage, post, model.stage_fit(model.stage_codes(stage)))
         self.assertAlmostEqual(values["POST_GAIN"], 2.128, places=9)
         self.assertAlmostEqual(values["STAGE_GBW_OHM_HZ"], 1.21e12, places=0)
         self.assertAlmostEqual(values["LEG3_SIEMENS"], 3e-4, places=9)
