@@ -65,7 +65,8 @@ it. A later reading of the plan added the case at the end of the table.
      - The CPU budget left out the planted faults.
      - minor
      - Faults aim at rows of short benches.
-     - the planted fault rb_to_vdd reruns pulse_typical only
+     - the planted faults rerun one row each (pulse_typical, model_gain,
+       logic_bench); CI of commit 390e3a8 spent 146 s on them
    * - 9
      - M4's VSD is VSG4 - VGS3, which collapses with slow NMOS and fast PMOS at
        -40 C (about 0.04 V), and no CI corner skews the two.
