@@ -38,7 +38,7 @@ module logic_reset;
     task automatic probe(input string phase);
         int count;
         count = 0;
-        for (int index = 0; index < 8; index++)
+        for (int index = 0; index < $bits(outputs); index++)
             if (outputs[index] === 1'bx || outputs[index] === 1'bz)
                 count++;
         if (count > 0)
