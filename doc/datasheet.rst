@@ -111,7 +111,7 @@ kept every bit (code 15, the part may lie below the range). A whole search takes
 Results
 -------
 
-The figures below are from the CI run of commit 390e3a8 on 2026-12-22, in a clean
+The figures below are from the CI run of commit 31fd917 on 2026-12-23, in a clean
 clone with an empty HOME. In the models configuration atrgc13 the drawn core
 (rgc_input, interstage, trim_array) is simulated from its extracted layout and
 the other blocks from their schematics with estimated wire loads ("extracted
@@ -134,187 +134,187 @@ the mismatch rows take 8 fixed seeds at typ. The README gives the same table.
      - 51.23 mV
      - typ
      - extracted core
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - pulse
      - 44.8 to 56.3 mV
      - 53.06 mV
      - slow_hot
      - extracted core
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - startup
      - 10 us or less
      - 6.51 us
      - slow_cold
      - extracted core
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - power
      - 9.6 mW or less
      - 3.47 mW
      - typ
      - extracted core
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - zt_trimmed
      - 67 to 69 dBohm
      - 68.12 to 68.34 dBohm
      - all four
      - extracted core
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - zt_trimmed_mismatch
      - 67 to 69 dBohm
      - 68.04 to 68.40 dBohm
      - typ
      - extracted core
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - trim_range
      - 2.4 dB or more
      - 2.78 dB
      - fast_cold
      - extracted core
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - zt_untrimmed_spread
      - reported
      - 67.46 to 68.33 dBohm (mean less and plus 3 sigma)
      - typ
      - extracted core
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - bandwidth
      - 700 MHz or more
      - 314 MHz, not met
      - slow_hot, code 15
      - extracted core
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - peaking
      - 1.0 dB or less
      - 0.29 dB
      - slow_cold
      - extracted core
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - overshoot
      - 15% or less
      - 7.7%
      - slow_cold
      - extracted core
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - noise
      - 350 nA or less
      - 281 nA
      - slow_hot
      - extracted core
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - noise_stretch
      - 250 nA or less
      - 281 nA, not met (stretch)
      - slow_hot
      - extracted core
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - overload_recovery
      - 10 ns or less (stretch)
      - 7.85 ns
      - slow_cold
      - extracted core
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - model_gain
      - 0.5 dB or less
      - 0.116 dB
      - fast_cold
      - model against extracted core
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - logic_bench
      - 0 failures
      - 0 failed checks over 188 dies
      - none (RTL and model)
      - model
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - logic_reset
      - 0 unknown outputs
      - 0
      - none (RTL)
      - RTL in Icarus
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - flow_setup
      - 0 ns or more
      - 79.14 ns
      - slow and fast library corners, 5% derate
      - routed trim_search
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - flow_hold
      - 0 ns or more
      - 0.168 ns
      - slow and fast library corners, 5% derate
      - routed trim_search
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - flow_routing
      - 0 violations
      - 0
      - none
      - routed trim_search
-     - CI 390e3a8, atrgc13
+     - CI 31fd917, atrgc13
    * - zt_held (own)
      - 67 to 69 dBohm
      - 67.11 to 69.03 dBohm, not met at ff, 1.32 V, -40 C, high resistors
      - 12 corners
      - schematic
-     - CI 390e3a8, atrgc13_own
+     - CI 31fd917, atrgc13_own
    * - zt_held_mismatch (own)
      - 67 to 69 dBohm
      - 68.03 to 68.33 dBohm
      - typ
      - schematic
-     - CI 390e3a8, atrgc13_own
+     - CI 31fd917, atrgc13_own
    * - m2_headroom, m2_headroom_test (own)
      - 50 mV or more
      - 62.1 mV, 62.6 mV at 25 uA
      - fs, 1.08 V, 125 C
      - schematic
-     - CI 390e3a8, atrgc13_own
+     - CI 31fd917, atrgc13_own
    * - m4_headroom (own)
      - 50 mV or more
      - 181 mV
      - ff, 1.08 V, 125 C, low resistors
      - schematic
-     - CI 390e3a8, atrgc13_own
+     - CI 31fd917, atrgc13_own
    * - bias_startup (own)
      - 2 us or less
      - 1.17 us
      - slow_hot
      - schematic
-     - CI 390e3a8, atrgc13_own
+     - CI 31fd917, atrgc13_own
    * - bias_loop (own)
      - 10% or less
      - 2.4%
      - fast_cold
      - schematic
-     - CI 390e3a8, atrgc13_own
+     - CI 31fd917, atrgc13_own
    * - offset (own)
      - 30 mV or less
      - 13.2 mV
      - typ
      - schematic
-     - CI 390e3a8, atrgc13_own
+     - CI 31fd917, atrgc13_own
    * - array_range_up (own)
      - 2.4 dB or more
      - 2.50 dB
      - sf, 1.08 V, -40 C
      - schematic
-     - CI 390e3a8, atrgc13_own
+     - CI 31fd917, atrgc13_own
    * - array_range_down (own)
      - 2.4 dB or more
      - 2.19 dB, not met
      - sf, 1.08 V, -40 C
      - schematic
-     - CI 390e3a8, atrgc13_own
+     - CI 31fd917, atrgc13_own
    * - array_step, array_monotonic (own)
      - 0.6 dB or less, 0.1 dB or more
      - 0.507 dB, 0.242 dB
      - 12 corners
      - schematic
-     - CI 390e3a8, atrgc13_own
+     - CI 31fd917, atrgc13_own
    * - array_step_mismatch, array_monotonic_mismatch (own)
      - 0.6 dB or less, 0.1 dB or more
      - 0.612 dB and 0.077 dB, not met
      - typ
      - schematic
-     - CI 390e3a8, atrgc13_own
+     - CI 31fd917, atrgc13_own
 
 
 The bandwidth at the found code, code 0 and code 15 is 699, 969 and 423 MHz at
@@ -420,7 +420,7 @@ figure gain_error_db is the difference of the two midband values.
 The model has no low-frequency doublet, so its DC step equals its midband value.
 On the transistors the DC step reads 0.30 to 0.44 dB above the midband value,
 and the blocks on their own show only -0.08 to 0.20 dB of it (model bench,
-dc_over_midband figures, CI run of commit 390e3a8). The model's search can so end one code above the
+dc_over_midband figures, CI run of commit 31fd917). The model's search can so end one code above the
 transistors' search.
 
 Curves

@@ -231,4 +231,4 @@ at slow_hot, code 0 read 0.26 dB below that law, and the error grew with every
 leg switched on, because a lower feedback resistance lowers the loop gain. The
 law is now 1/(G (1 + G R_loop)), with R_loop fitted so that code 0 also holds,
 and the model bench prints the largest difference over all codes
-(leg_law_error_db, 0.017 to 0.033 dB in the CI run of commit 390e3a8).
+(leg_law_error_db, 0.017 to 0.033 dB in the CI run of commit 31fd917).

@@ -66,7 +66,7 @@ it. A later reading of the plan added the case at the end of the table.
      - minor
      - Faults aim at rows of short benches.
      - the planted faults rerun one row each (pulse_typical, model_gain,
-       logic_bench); CI of commit 390e3a8 spent 146 s on them
+       logic_bench); CI of commit 31fd917 spent 140 s on them
    * - 9
      - M4's VSD is VSG4 - VGS3, which collapses with slow NMOS and fast PMOS at
        -40 C (about 0.04 V), and no CI corner skews the two.

@@ -2,7 +2,7 @@
 
 atrgc13 is a hard-macro optical front end for a pulsed time-of-flight receiver on IHP SG13G2. A regulated-cascode input takes the photodiode current at low impedance, a shunt-feedback inter-stage sets the transimpedance through a 4-bit trim array, and two common-source stages and a source follower drive the pulse into a 150 fF comparator input. The production trim forces two DC test currents, reads the output step and picks the code with a successive-approximation search written in SystemVerilog, which runs against the transistors in ngspice through d_cosim.
 
-Every block is transistors and the search runs in the loop. rgc_input, interstage and trim_array are drawn, and the main, trim, overload and model benches simulate their extracted netlists. A real-number model of the macro takes its parameters from runs of the blocks on their own and runs in Icarus and Verilator, and trim_search has a self-checking bench around the model, a reset test and a pass through the stock OpenROAD flow. The datasheet is [doc/datasheet.rst](doc/datasheet.rst). The trim array's legs mix rsil and rhigh, so a code held from a production trim at 27 C and 1.2 V reads 67.11 to 69.03 dBohm from -40 C to 125 C and 1.08 V to 1.32 V on the schematic (row zt_held of atrgc13_own, 12 corners and crossings), just over 69 dBohm at ff, 1.32 V, -40 C. The bandwidth row is not met. The table below gives what the last CI run measured.
+Every block is transistors and the search runs in the loop. rgc_input, interstage and trim_array are drawn, and the main, trim, overload and model benches simulate their extracted netlists. A real-number model of the macro takes its parameters from runs of the blocks on their own and runs in Icarus and Verilator, and trim_search has a self-checking bench around the model, a reset test and a pass through the stock OpenROAD flow. The datasheet is [doc/datasheet.rst](doc/datasheet.rst). The trim array's legs mix rsil and rhigh, so a code held from a production trim at 27 C and 1.2 V reads 67.11 to 69.03 dBohm from -40 C to 125 C and 1.08 V to 1.32 V on the schematic (row zt_held of atrgc13_own, 12 corners and crossings), just over 69 dBohm at ff, 1.32 V, -40 C (CI run of commit 31fd917). The bandwidth row is not met. The table below gives what that CI run measured.
 
 ## Block diagram
 
@@ -33,41 +33,41 @@ The plan placed a follower (M3) inside the inter-stage loop. It was dropped, bec
 
 ## Results
 
-From the CI run of commit 390e3a8 on 2026-12-22 in a clean clone with an empty HOME (`.ci/run`, exit 0, 22 min 35 s wall and 131 CPU minutes on 8 cores). atrgc13 and atrgc13_own end in SIGNOFF OPEN, and interstage, rgc_input and trim_array in SIGNOFF PASS. In atrgc13 the drawn core (rgc_input, interstage, trim_array) is simulated from its extracted layout and the other blocks from their schematics with estimated wire loads ("extracted core" below). atrgc13_own simulates every block's schematic. Each value is the worst over the corners that the row names, and the mismatch rows take 8 fixed seeds at typ.
+From the CI run of commit 31fd917 on 2026-12-23 in a clean clone beside the shared lock, with an empty HOME and a cleared environment (`.ci/run`, exit 0, 22 min 45 s wall and 133 CPU minutes on 8 cores). atrgc13 and atrgc13_own end in SIGNOFF OPEN, and interstage, rgc_input and trim_array in SIGNOFF PASS. In atrgc13 the drawn core (rgc_input, interstage, trim_array) is simulated from its extracted layout and the other blocks from their schematics with estimated wire loads ("extracted core" below). atrgc13_own simulates every block's schematic. Each value is the worst over the corners that the row names, and the mismatch rows take 8 fixed seeds at typ.
 
 | Row | Limit | Value | Corner | View | Run |
 |---|---|---|---|---|---|
-| pulse_typical | 44.8 to 56.3 mV | 51.23 mV | typ | extracted core | CI 390e3a8, atrgc13 |
-| pulse | 44.8 to 56.3 mV | 53.06 mV | slow_hot | extracted core | CI 390e3a8, atrgc13 |
-| startup | 10 us or less | 6.51 us | slow_cold | extracted core | CI 390e3a8, atrgc13 |
-| power | 9.6 mW or less | 3.47 mW | typ | extracted core | CI 390e3a8, atrgc13 |
-| zt_trimmed | 67 to 69 dBohm | 68.12 to 68.34 dBohm | all four | extracted core | CI 390e3a8, atrgc13 |
-| zt_trimmed_mismatch | 67 to 69 dBohm | 68.04 to 68.40 dBohm | typ | extracted core | CI 390e3a8, atrgc13 |
-| trim_range | 2.4 dB or more | 2.78 dB | fast_cold | extracted core | CI 390e3a8, atrgc13 |
-| zt_untrimmed_spread | reported | 67.46 to 68.33 dBohm (mean less and plus 3 sigma) | typ | extracted core | CI 390e3a8, atrgc13 |
-| bandwidth | 700 MHz or more | 314 MHz, **not met** | slow_hot, code 15 | extracted core | CI 390e3a8, atrgc13 |
-| peaking | 1.0 dB or less | 0.29 dB | slow_cold | extracted core | CI 390e3a8, atrgc13 |
-| overshoot | 15% or less | 7.7% | slow_cold | extracted core | CI 390e3a8, atrgc13 |
-| noise | 350 nA or less | 281 nA | slow_hot | extracted core | CI 390e3a8, atrgc13 |
-| noise_stretch | 250 nA or less | 281 nA, **not met** (stretch) | slow_hot | extracted core | CI 390e3a8, atrgc13 |
-| overload_recovery | 10 ns or less (stretch) | 7.85 ns | slow_cold | extracted core | CI 390e3a8, atrgc13 |
-| model_gain | 0.5 dB or less | 0.116 dB | fast_cold | model against extracted core | CI 390e3a8, atrgc13 |
-| logic_bench | 0 failures | 0 failed checks over 188 dies | none (RTL and model) | model | CI 390e3a8, atrgc13 |
-| logic_reset | 0 unknown outputs | 0 | none (RTL) | RTL in Icarus | CI 390e3a8, atrgc13 |
-| flow_setup | 0 ns or more | 79.14 ns | slow and fast library corners, 5% derate | routed trim_search | CI 390e3a8, atrgc13 |
-| flow_hold | 0 ns or more | 0.168 ns | slow and fast library corners, 5% derate | routed trim_search | CI 390e3a8, atrgc13 |
-| flow_routing | 0 violations | 0 | none | routed trim_search | CI 390e3a8, atrgc13 |
-| zt_held (own) | 67 to 69 dBohm | 67.11 to 69.03 dBohm, **not met** at ff, 1.32 V, -40 C, high resistors | 12 corners | schematic | CI 390e3a8, atrgc13_own |
-| zt_held_mismatch (own) | 67 to 69 dBohm | 68.03 to 68.33 dBohm | typ | schematic | CI 390e3a8, atrgc13_own |
-| m2_headroom, m2_headroom_test (own) | 50 mV or more | 62.1 mV, 62.6 mV at 25 uA | fs, 1.08 V, 125 C | schematic | CI 390e3a8, atrgc13_own |
-| m4_headroom (own) | 50 mV or more | 181 mV | ff, 1.08 V, 125 C, low resistors | schematic | CI 390e3a8, atrgc13_own |
-| bias_startup (own) | 2 us or less | 1.17 us | slow_hot | schematic | CI 390e3a8, atrgc13_own |
-| bias_loop (own) | 10% or less | 2.4% | fast_cold | schematic | CI 390e3a8, atrgc13_own |
-| offset (own) | 30 mV or less | 13.2 mV | typ | schematic | CI 390e3a8, atrgc13_own |
-| array_range_up (own) | 2.4 dB or more | 2.50 dB | sf, 1.08 V, -40 C | schematic | CI 390e3a8, atrgc13_own |
-| array_range_down (own) | 2.4 dB or more | 2.19 dB, **not met** | sf, 1.08 V, -40 C | schematic | CI 390e3a8, atrgc13_own |
-| array_step, array_monotonic (own) | 0.6 dB or less, 0.1 dB or more | 0.507 dB, 0.242 dB | 12 corners | schematic | CI 390e3a8, atrgc13_own |
-| array_step_mismatch, array_monotonic_mismatch (own) | 0.6 dB or less, 0.1 dB or more | 0.612 dB and 0.077 dB, **not met** | typ | schematic | CI 390e3a8, atrgc13_own |
+| pulse_typical | 44.8 to 56.3 mV | 51.23 mV | typ | extracted core | CI 31fd917, atrgc13 |
+| pulse | 44.8 to 56.3 mV | 53.06 mV | slow_hot | extracted core | CI 31fd917, atrgc13 |
+| startup | 10 us or less | 6.51 us | slow_cold | extracted core | CI 31fd917, atrgc13 |
+| power | 9.6 mW or less | 3.47 mW | typ | extracted core | CI 31fd917, atrgc13 |
+| zt_trimmed | 67 to 69 dBohm | 68.12 to 68.34 dBohm | all four | extracted core | CI 31fd917, atrgc13 |
+| zt_trimmed_mismatch | 67 to 69 dBohm | 68.04 to 68.40 dBohm | typ | extracted core | CI 31fd917, atrgc13 |
+| trim_range | 2.4 dB or more | 2.78 dB | fast_cold | extracted core | CI 31fd917, atrgc13 |
+| zt_untrimmed_spread | reported | 67.46 to 68.33 dBohm (mean less and plus 3 sigma) | typ | extracted core | CI 31fd917, atrgc13 |
+| bandwidth | 700 MHz or more | 314 MHz, **not met** | slow_hot, code 15 | extracted core | CI 31fd917, atrgc13 |
+| peaking | 1.0 dB or less | 0.29 dB | slow_cold | extracted core | CI 31fd917, atrgc13 |
+| overshoot | 15% or less | 7.7% | slow_cold | extracted core | CI 31fd917, atrgc13 |
+| noise | 350 nA or less | 281 nA | slow_hot | extracted core | CI 31fd917, atrgc13 |
+| noise_stretch | 250 nA or less | 281 nA, **not met** (stretch) | slow_hot | extracted core | CI 31fd917, atrgc13 |
+| overload_recovery | 10 ns or less (stretch) | 7.85 ns | slow_cold | extracted core | CI 31fd917, atrgc13 |
+| model_gain | 0.5 dB or less | 0.116 dB | fast_cold | model against extracted core | CI 31fd917, atrgc13 |
+| logic_bench | 0 failures | 0 failed checks over 188 dies | none (RTL and model) | model | CI 31fd917, atrgc13 |
+| logic_reset | 0 unknown outputs | 0 | none (RTL) | RTL in Icarus | CI 31fd917, atrgc13 |
+| flow_setup | 0 ns or more | 79.14 ns | slow and fast library corners, 5% derate | routed trim_search | CI 31fd917, atrgc13 |
+| flow_hold | 0 ns or more | 0.168 ns | slow and fast library corners, 5% derate | routed trim_search | CI 31fd917, atrgc13 |
+| flow_routing | 0 violations | 0 | none | routed trim_search | CI 31fd917, atrgc13 |
+| zt_held (own) | 67 to 69 dBohm | 67.11 to 69.03 dBohm, **not met** at ff, 1.32 V, -40 C, high resistors | 12 corners | schematic | CI 31fd917, atrgc13_own |
+| zt_held_mismatch (own) | 67 to 69 dBohm | 68.03 to 68.33 dBohm | typ | schematic | CI 31fd917, atrgc13_own |
+| m2_headroom, m2_headroom_test (own) | 50 mV or more | 62.1 mV, 62.6 mV at 25 uA | fs, 1.08 V, 125 C | schematic | CI 31fd917, atrgc13_own |
+| m4_headroom (own) | 50 mV or more | 181 mV | ff, 1.08 V, 125 C, low resistors | schematic | CI 31fd917, atrgc13_own |
+| bias_startup (own) | 2 us or less | 1.17 us | slow_hot | schematic | CI 31fd917, atrgc13_own |
+| bias_loop (own) | 10% or less | 2.4% | fast_cold | schematic | CI 31fd917, atrgc13_own |
+| offset (own) | 30 mV or less | 13.2 mV | typ | schematic | CI 31fd917, atrgc13_own |
+| array_range_up (own) | 2.4 dB or more | 2.50 dB | sf, 1.08 V, -40 C | schematic | CI 31fd917, atrgc13_own |
+| array_range_down (own) | 2.4 dB or more | 2.19 dB, **not met** | sf, 1.08 V, -40 C | schematic | CI 31fd917, atrgc13_own |
+| array_step, array_monotonic (own) | 0.6 dB or less, 0.1 dB or more | 0.507 dB, 0.242 dB | 12 corners | schematic | CI 31fd917, atrgc13_own |
+| array_step_mismatch, array_monotonic_mismatch (own) | 0.6 dB or less, 0.1 dB or more | 0.612 dB and 0.077 dB, **not met** | typ | schematic | CI 31fd917, atrgc13_own |
 
 The bandwidth at the found code, code 0 and code 15 is 699, 969 and 423 MHz at typ, 509, 707 and 314 MHz at slow_hot, 699, 950 and 387 MHz at slow_cold, and 675, 1245 and 531 MHz at fast_cold. On the schematic the worst was 503 MHz (slow_hot, code 15, runs/bandwidth.rst), so the drawn core costs about 40% at code 15. The own configuration runs at the four corners, the skewed corners at -40 C and the crossings. What misses is listed in signoff/pending, and the crossing record is runs/crossings.rst.
 
@@ -77,7 +77,7 @@ Some things are not judged by any row. bias, cs1, cs2 and out_buffer are not dra
 
 ## Layout
 
-rgc_input, interstage and trim_array are drawn from the kit's PCells by one KLayout script, layout/core.py, which writes build/{cell}.gds. Each block has its own analog configuration in signoff/, which runs KLayout DRC, Magic extraction and LVS, and then the rows of one bench on the extracted netlist at typ, slow_hot and fast_cold. The schematics of these three blocks no longer carry estimated wire loads. The models configuration atrgc13 names their layouts, so its main, trim, overload and model benches simulate the extracted core. The own configuration atrgc13_own simulates their schematics, because its rows are DC and 10 MHz figures and its op bench probes devices by their schematic names. The figures below are from the CI run of commit 390e3a8.
+rgc_input, interstage and trim_array are drawn from the kit's PCells by one KLayout script, layout/core.py, which writes build/{cell}.gds. Each block has its own analog configuration in signoff/, which runs KLayout DRC, Magic extraction and LVS, and then the rows of one bench on the extracted netlist at typ, slow_hot and fast_cold. The schematics of these three blocks no longer carry estimated wire loads. The models configuration atrgc13 names their layouts, so its main, trim, overload and model benches simulate the extracted core. The own configuration atrgc13_own simulates their schematics, because its rows are DC and 10 MHz figures and its op bench probes devices by their schematic names. The figures below are from the CI run of commit 31fd917.
 
 | Block | Size (um) | Row | Limit | Worst, extracted | Corner |
 |---|---|---|---|---|---|
