@@ -39,7 +39,7 @@ LAYOUT_GDS := build/rgc_input.gds build/interstage.gds build/trim_array.gds
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS) &: layout/core.py
+$(LAYOUT_GDS) &: $(wildcard layout/*.py) $(wildcard cells/*.spice)
 	klayout -zz -r layout/core.py
 
 layout-png: doc/core_layout.png

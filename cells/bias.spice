@@ -1,4 +1,4 @@
-.subckt bias iref vbst nsnk psrc vdd vss
+.subckt bias iref vbst nsnk psrc nload vdd vss
 
 * REFERENCE
 XMcas iref iref nsnk vss sg13_lv_nmos w=10u l=0.5u ng=2 ; cascode bias, same density as XMgcas
@@ -15,6 +15,20 @@ XRsrc1 vdd src1 vss rhigh w=0.5u l=2.6u ; degeneration, as in every source unit
 XMsrc1 psrc psrc src1 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
 XRsrc2 vdd src2 vss rhigh w=0.5u l=2.6u ; degeneration, as in every source unit
 XMsrc2 psrc psrc src2 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
+
+* INTER-STAGE SINK LINE
+* Four source units feed a degenerated diode that the inter-stage sink copies
+* ten times over, with the same rsil degeneration ratio.
+XRl1 vdd l1 vss rhigh w=0.5u l=2.6u ; degeneration, as in every source unit
+XMl1 nload psrc l1 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
+XRl2 vdd l2 vss rhigh w=0.5u l=2.6u
+XMl2 nload psrc l2 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
+XRl3 vdd l3 vss rhigh w=0.5u l=2.6u
+XMl3 nload psrc l3 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
+XRl4 vdd l4 vss rhigh w=0.5u l=2.6u
+XMl4 nload psrc l4 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; source unit, 10 uA
+XMload nload nload load_source vss sg13_lv_nmos w=4u l=0.5u ng=1 ; a tenth of the inter-stage sink
+XRload load_source vss vss rsil w=0.5u l=214u ; 3 kOhm, ten times the sink's degeneration
 
 * PTAT CORE
 * Fingers stay at 8 um or less. Single fingers much wider than 10 um do not
@@ -74,4 +88,10 @@ XCw13 start vss cparasitic c=5f
 XCw14 src1 vss cparasitic c=2f
 XCw15 src2 vss cparasitic c=2f
 XCw16 sup vss cparasitic c=2f
+XCw17 nload vss cparasitic c=5f
+XCw18 load_source vss cparasitic c=2f
+XCw19 l1 vss cparasitic c=2f
+XCw20 l2 vss cparasitic c=2f
+XCw21 l3 vss cparasitic c=2f
+XCw22 l4 vss cparasitic c=2f
 .ends

@@ -2,7 +2,7 @@
 
 * BOOSTER
 XM1 g2 gb vss vss sg13_lv_nmos w=96u l=0.13u ng=24 ; 0.9 mA at 9 uA/um
-XR1 vdd g2 vss rsil w=2u l=124u ; 435 Ohm, I1 R1 about 0.37 V, M2 margin with fast NMOS, slow PMOS, hot
+XR1 vdd g2 vss rsil w=2u l=130u ; 456 Ohm, I1 R1 about 0.37 V, M2 margin with fast NMOS, slow PMOS, hot
 XCc in gb cap_cmim w=44u l=44u ; 2.9 pF, in to booster gate
 XRb gb vbst vss rhigh w=0.5u l=28u ; 76 kOhm, Rb Cc corner 0.7 MHz
 

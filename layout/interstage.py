@@ -1,0 +1,5 @@
+import kit
+
+
+def draw():
+    raise NotImplementedError("interstage is being redrawn")

@@ -1,0 +1,5 @@
+import kit
+
+
+def draw():
+    raise NotImplementedError("rgc_input is being redrawn")

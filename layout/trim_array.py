@@ -1,0 +1,5 @@
+import kit
+
+
+def draw():
+    raise NotImplementedError("trim_array is being redrawn")
