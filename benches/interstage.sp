@@ -6,10 +6,15 @@ Vss vss 0 0
 * DEVICE UNDER TEST
 * A 100 MOhm return from d holds a at d's level, as the trim array does in the macro,
 * and leaves the loop open at 10 MHz.
-Xdut a d vdd vss interstage
+Xdut a d nload vdd vss interstage
 Rbias d a 100meg
 Cdrive drive a 1u
 Vdrive drive 0 dc 0 ac 1
+
+* SINK LINE, AS THE BIAS BLOCK MAKES IT
+Iload vdd nload 40u
+XMload nload nload load_source vss sg13_lv_nmos w=4u l=0.5u ng=1
+XRload load_source vss vss rsil w=0.5u l=214u
 
 * LOAD, THE INPUT OF CS1
 XMp x d vdd vdd sg13_lv_pmos w=84u l=0.13u ng=21
