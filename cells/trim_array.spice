@@ -6,6 +6,10 @@
 * within 0.1 dB from -40 C to 125 C. A switched leg's rhigh units sit at a and its
 * rsil units at d, with its gate between them, so an open leg leaves only its light
 * rhigh part and the gate's inner junction on a.
+* In legs 2 and 1 the rhigh part is two narrow segments of the same resistance
+* as their units. Short wide segments carry most of their capacitance in their
+* heads, and those legs' units put 40 fF on a at code 15. Their ratio error costs
+* less than 1% of one step.
 
 * FIXED LEG
 Xfixed_h1 a fixed_h1 vss rhigh w=3u l=1.15u ; unit, rhigh part
@@ -55,22 +59,8 @@ Xleg4_s7 leg4_s6 leg4_s7 vss rsil w=0.5u l=33u
 Xleg4_s8 leg4_s7 d vss rsil w=0.5u l=33u
 
 * LEG 2
-Xleg2_h1 a leg2_h1 vss rhigh w=3u l=1.15u ; unit, rhigh part
-Xleg2_h2 leg2_h1 leg2_h2 vss rhigh w=3u l=1.15u
-Xleg2_h3 leg2_h2 leg2_h3 vss rhigh w=3u l=1.15u
-Xleg2_h4 leg2_h3 leg2_h4 vss rhigh w=3u l=1.15u
-Xleg2_h5 leg2_h4 leg2_h5 vss rhigh w=3u l=1.15u
-Xleg2_h6 leg2_h5 leg2_h6 vss rhigh w=3u l=1.15u
-Xleg2_h7 leg2_h6 leg2_h7 vss rhigh w=3u l=1.15u
-Xleg2_h8 leg2_h7 leg2_h8 vss rhigh w=3u l=1.15u
-Xleg2_h9 leg2_h8 leg2_h9 vss rhigh w=3u l=1.15u
-Xleg2_h10 leg2_h9 leg2_h10 vss rhigh w=3u l=1.15u
-Xleg2_h11 leg2_h10 leg2_h11 vss rhigh w=3u l=1.15u
-Xleg2_h12 leg2_h11 leg2_h12 vss rhigh w=3u l=1.15u
-Xleg2_h13 leg2_h12 leg2_h13 vss rhigh w=3u l=1.15u
-Xleg2_h14 leg2_h13 leg2_h14 vss rhigh w=3u l=1.15u
-Xleg2_h15 leg2_h14 leg2_h15 vss rhigh w=3u l=1.15u
-Xleg2_h16 leg2_h15 leg2_high vss rhigh w=3u l=1.15u
+Xleg2_h1 a leg2_h1 vss rhigh w=1u l=3.08u ; half of 8 units' rhigh
+Xleg2_h2 leg2_h1 leg2_high vss rhigh w=1u l=3.08u
 Xswitch2_n leg2_high enable2 leg2_sil vss sg13_lv_nmos w=6u l=0.13u ng=2 ; inner drain on the a side
 Xswitch2_p leg2_high t1 leg2_sil vdd sg13_lv_pmos w=3.9u l=0.13u ng=3
 Xinvert2_n enable2 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static
@@ -93,38 +83,8 @@ Xleg2_s15 leg2_s14 leg2_s15 vss rsil w=0.5u l=33u
 Xleg2_s16 leg2_s15 d vss rsil w=0.5u l=33u
 
 * LEG 1
-Xleg1_h1 a leg1_h1 vss rhigh w=3u l=1.15u ; unit, rhigh part
-Xleg1_h2 leg1_h1 leg1_h2 vss rhigh w=3u l=1.15u
-Xleg1_h3 leg1_h2 leg1_h3 vss rhigh w=3u l=1.15u
-Xleg1_h4 leg1_h3 leg1_h4 vss rhigh w=3u l=1.15u
-Xleg1_h5 leg1_h4 leg1_h5 vss rhigh w=3u l=1.15u
-Xleg1_h6 leg1_h5 leg1_h6 vss rhigh w=3u l=1.15u
-Xleg1_h7 leg1_h6 leg1_h7 vss rhigh w=3u l=1.15u
-Xleg1_h8 leg1_h7 leg1_h8 vss rhigh w=3u l=1.15u
-Xleg1_h9 leg1_h8 leg1_h9 vss rhigh w=3u l=1.15u
-Xleg1_h10 leg1_h9 leg1_h10 vss rhigh w=3u l=1.15u
-Xleg1_h11 leg1_h10 leg1_h11 vss rhigh w=3u l=1.15u
-Xleg1_h12 leg1_h11 leg1_h12 vss rhigh w=3u l=1.15u
-Xleg1_h13 leg1_h12 leg1_h13 vss rhigh w=3u l=1.15u
-Xleg1_h14 leg1_h13 leg1_h14 vss rhigh w=3u l=1.15u
-Xleg1_h15 leg1_h14 leg1_h15 vss rhigh w=3u l=1.15u
-Xleg1_h16 leg1_h15 leg1_h16 vss rhigh w=3u l=1.15u
-Xleg1_h17 leg1_h16 leg1_h17 vss rhigh w=3u l=1.15u
-Xleg1_h18 leg1_h17 leg1_h18 vss rhigh w=3u l=1.15u
-Xleg1_h19 leg1_h18 leg1_h19 vss rhigh w=3u l=1.15u
-Xleg1_h20 leg1_h19 leg1_h20 vss rhigh w=3u l=1.15u
-Xleg1_h21 leg1_h20 leg1_h21 vss rhigh w=3u l=1.15u
-Xleg1_h22 leg1_h21 leg1_h22 vss rhigh w=3u l=1.15u
-Xleg1_h23 leg1_h22 leg1_h23 vss rhigh w=3u l=1.15u
-Xleg1_h24 leg1_h23 leg1_h24 vss rhigh w=3u l=1.15u
-Xleg1_h25 leg1_h24 leg1_h25 vss rhigh w=3u l=1.15u
-Xleg1_h26 leg1_h25 leg1_h26 vss rhigh w=3u l=1.15u
-Xleg1_h27 leg1_h26 leg1_h27 vss rhigh w=3u l=1.15u
-Xleg1_h28 leg1_h27 leg1_h28 vss rhigh w=3u l=1.15u
-Xleg1_h29 leg1_h28 leg1_h29 vss rhigh w=3u l=1.15u
-Xleg1_h30 leg1_h29 leg1_h30 vss rhigh w=3u l=1.15u
-Xleg1_h31 leg1_h30 leg1_h31 vss rhigh w=3u l=1.15u
-Xleg1_h32 leg1_h31 leg1_high vss rhigh w=3u l=1.15u
+Xleg1_h1 a leg1_h1 vss rhigh w=1u l=6.27u ; half of 16 units' rhigh
+Xleg1_h2 leg1_h1 leg1_high vss rhigh w=1u l=6.27u
 Xswitch1_n leg1_high enable1 leg1_sil vss sg13_lv_nmos w=3u l=0.13u ng=1 ; inner drain on the a side
 Xswitch1_p leg1_high t0 leg1_sil vdd sg13_lv_pmos w=1.95u l=0.13u ng=3
 Xinvert1_n enable1 t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static
