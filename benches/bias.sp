@@ -8,7 +8,7 @@ Vss vss 0 0
 Vblock vdd block_vdd 0
 Biref vdd iref i=20u*min(1, max(0, v(vdd))/{vdd})
 
-Xdut iref vbst nsnk psrc block_vdd vss bias
+Xdut iref vbst nsnk psrc nload block_vdd vss bias
 
 * BOOSTER LOAD, AS IN RGC_INPUT
 * Cc's far end is the input node, which sits at a fixed level, so it goes to vss here.

@@ -28,6 +28,10 @@ let power_mw = idle_power*1e3
 meas tran base avg v(out) from=30.497u to=30.5u
 meas tran plateau avg v(out) from=30.503u to=30.505u
 let pulse_mv = (base - plateau)*1e3
+* Settling from the start of the falling edge to within 1% of the flat top
+let pulse_error = abs(v(out) - plateau)/(base - plateau)
+meas tran settled when pulse_error=0.01 cross=last from=30.5u to=30.505u
+let settle_ns = (settled - 30.5u)*1e9
 meas tran b0 find v(c0) at=30.4u
 meas tran b1 find v(c1) at=30.4u
 meas tran b2 find v(c2) at=30.4u
@@ -37,6 +41,7 @@ meas tran reject find v(rejected) at=30.4u
 let code = floor(8*b3 + 4*b2 + 2*b1 + b0 + 0.5)
 echo "pulse_mv = $&pulse_mv"
 echo "power_mw = $&power_mw"
+echo "settle_ns = $&settle_ns"
 echo "code = $&code"
 let out_of_range = floor(reject + 0.5)
 echo "out_of_range = $&out_of_range"

@@ -26,7 +26,8 @@ Iref vdd iref 20u
 """
 
 STAGE_LEVEL = SUPPLY + """
-Xinter a d vdd vss interstage
+Xbias iref vbst nsnk psrc nload vdd vss bias
+Xinter a d nload vdd vss interstage
 Xtrim a d t0 t1 t2 t3 vdd vss trim_array
 Xcs1 d x vdd vss cs1
 CODE_SOURCES
@@ -41,7 +42,7 @@ print a_level d_level
 
 # The integrated noise is the current plot right after a noise analysis.
 INPUT_STAGE = SUPPLY + """
-Xbias iref vbst nsnk psrc vdd vss bias
+Xbias iref vbst nsnk psrc nload vdd vss bias
 Cpd pd 0 0.5p
 Rpd pd in 50
 Cpad in 0 100f
@@ -76,7 +77,8 @@ print output_siemens output_farads
 """
 
 INTER_STAGE = SUPPLY + """
-Xinter a d vdd vss interstage
+Xbias iref vbst nsnk psrc nload vdd vss bias
+Xinter a d nload vdd vss interstage
 Xtrim a d t0 t1 t2 t3 vdd vss trim_array
 Xcs1 d x vdd vss cs1
 Ia 0 a dc 0 ac 1
@@ -119,12 +121,11 @@ print ohms_NAME
 """
 
 OUTPUT_STAGES = SUPPLY + """
-Xbias iref vbst nsnk psrc vdd vss bias
 Vdrive drive 0 dc D_LEVEL ac 1
 Rdrive drive d R_DRIVE
 Xcs1 d x vdd vss cs1
 Xcs2 x y vdd vss cs2
-Xbuffer y out nsnk vdd vss out_buffer
+Xbuffer y out vdd vss out_buffer
 Cload out 0 150f
 
 .control

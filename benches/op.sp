@@ -31,7 +31,8 @@ let m2_margin_mv = (@n.xdut.xinput.xm2.nsg13_lv_nmos[vds] - @n.xdut.xinput.xm2.n
 let m4_margin_mv = (abs(@n.xdut.xinter.xm4.nsg13_lv_pmos[vds]) - abs(@n.xdut.xinter.xm4.nsg13_lv_pmos[vdss]))*1e3
 let sink_margin_mv = (@n.xdut.xinput.xms1.nsg13_lv_nmos[vds] - @n.xdut.xinput.xms1.nsg13_lv_nmos[vdss])*1e3
 let source_margin_mv = (abs(@n.xdut.xinput.xmp1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xinput.xmp1.nsg13_lv_pmos[vdss]))*1e3
-let buffer_sink_margin_mv = (@n.xdut.xbuffer.xms1.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xms1.nsg13_lv_nmos[vdss])*1e3
+let load_sink_margin_mv = (@n.xdut.xinter.xmsink.nsg13_lv_nmos[vds] - @n.xdut.xinter.xmsink.nsg13_lv_nmos[vdss])*1e3
+let load_ma = @n.xdut.xinter.xmsink.nsg13_lv_nmos[ids]*1e3
 let supply_ma = -i(Vdd)*1e3
 let offset_mv = abs(v(xdut.d) - v(xdut.a))*1e3
 echo "level_g2 = $&level_g2"
@@ -48,14 +49,21 @@ echo "m2_margin_mv = $&m2_margin_mv"
 echo "m4_margin_mv = $&m4_margin_mv"
 echo "sink_margin_mv = $&sink_margin_mv"
 echo "source_margin_mv = $&source_margin_mv"
-echo "buffer_sink_margin_mv = $&buffer_sink_margin_mv"
+echo "load_sink_margin_mv = $&load_sink_margin_mv"
+echo "load_ma = $&load_ma"
 echo "offset_mv = $&offset_mv"
 
 alter Itest dc=25u
 op
 let m2_margin_test = (@n.xdut.xinput.xm2.nsg13_lv_nmos[vds] - @n.xdut.xinput.xm2.nsg13_lv_nmos[vdss])*1e3
 let sink_margin_test = (@n.xdut.xinput.xms1.nsg13_lv_nmos[vds] - @n.xdut.xinput.xms1.nsg13_lv_nmos[vdss])*1e3
+let m4_margin_test = (abs(@n.xdut.xinter.xm4.nsg13_lv_pmos[vds]) - abs(@n.xdut.xinter.xm4.nsg13_lv_pmos[vdss]))*1e3
+let load_sink_margin_test = (@n.xdut.xinter.xmsink.nsg13_lv_nmos[vds] - @n.xdut.xinter.xmsink.nsg13_lv_nmos[vdss])*1e3
+let level_out_test = v(out)
 echo "m2_margin_test_mv = $&m2_margin_test"
 echo "sink_margin_test_mv = $&sink_margin_test"
+echo "m4_margin_test_mv = $&m4_margin_test"
+echo "load_sink_margin_test_mv = $&load_sink_margin_test"
+echo "level_out_test = $&level_out_test"
 .endc
 .end

@@ -1,5 +1,6 @@
 """Trim bench: the search on the tester's currents, then AC, noise and pulse runs at three codes."""
 
+import cmath
 import math
 import os
 import re
@@ -57,6 +58,46 @@ def overshoot(rest, plateau, extreme):
 
 def peaking(midband, highest):
     return max(decibels(highest / midband), 0.0)
+
+
+def loop_gain(v1, i1, v2, i2):
+    """Tian's loop gain from a voltage run (v1, i1) and a current run (v2, i2) at the break."""
+    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+
+
+def loop_figures(frequencies, gains, at_hz=10e6):
+    """Loop gain in dB at at_hz, and crossover and phase margin from the first fall through unity."""
+    if len(frequencies) != len(gains) or len(frequencies) < 2:
+        raise BenchError("loop gain: no sweep")
+    near = min(range(len(frequencies)), key=lambda k: abs(math.log(frequencies[k] / at_hz)))
+    if abs(math.log(frequencies[near] / at_hz)) > 0.01:
+        raise BenchError(f"loop gain: no point at {at_hz:g} Hz")
+    if not abs(gains[0]) > 1:
+        raise BenchError("loop gain: below unity at the start of the sweep")
+    for k in range(1, len(gains)):
+        above, below = abs(gains[k - 1]), abs(gains[k])
+        if above >= 1 > below:
+            share = math.log(above) / math.log(above / below)
+            crossover = frequencies[k - 1] * (frequencies[k] / frequencies[k - 1]) ** share
+            phase = cmath.phase(gains[k - 1] * (gains[k] / gains[k - 1]) ** share)
+            return decibels(abs(gains[near])), crossover, 180 + math.degrees(phase)
+    raise BenchError("loop gain: never falls through unity")
+
+
+def read_sweep(path):
+    """Frequencies and complex pairs written by wrdata for two complex vectors."""
+    frequencies, first, second = [], [], []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 6:
+            raise BenchError(f"{path}: '{line}' is not a wrdata line of two complex vectors")
+        numbers = [float(field) for field in fields]
+        frequencies.append(numbers[0])
+        first.append(complex(numbers[1], numbers[2]))
+        second.append(complex(numbers[4], numbers[5]))
+    if not frequencies:
+        raise BenchError(f"{path}: empty")
+    return frequencies, first, second
 
 
 def code_from_bits(levels):
@@ -163,6 +204,81 @@ meas tran extreme min v(out) from=5n to=25n
 """
 
 
+# The macro with the inter-stage loop broken between d and the array, and a
+# and d brought out, made from the macro's own netlist so that the two agree.
+def opened_macro():
+    text = (ROOT / "cells/atrgc13.spice").read_text()
+    header = re.search(r"^\.subckt atrgc13 (.*)$", text, re.M)
+    array = re.search(r"^Xtrim a d ", text, re.M)
+    if not header or not array:
+        raise BenchError("cells/atrgc13.spice: no subcircuit line or no array instance to open")
+    text = text.replace(header.group(0), f".subckt atrgc13_open {header.group(1)} a d dt")
+    return text.replace(array.group(0), "Xtrim a dt ")
+
+
+LOOP = """
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iref vdd iref 20u
+Cpd pd 0 0.5p
+Rpd pd in 50
+Cpad in 0 100f
+Xdut in out iref t0 t1 t2 t3 vdd vss a d dt atrgc13_open
+Cload out 0 150f
+
+* BREAK AND INJECTION
+Vbreak d dt dc 0 ac 1
+Iinject 0 d dc 0 ac 0
+
+Vt0 t0 0 BIT0
+Vt1 t1 0 BIT1
+Vt2 t2 0 BIT2
+Vt3 t3 0 BIT3
+
+.control
+ac dec 20 1e6 1e10
+wrdata loop_voltage v(d) i(vbreak)
+alter vbreak acmag=0
+alter iinject acmag=1
+ac dec 20 1e6 1e10
+wrdata loop_current v(d) i(vbreak)
+.endc
+.end
+"""
+
+# a and d are held at their own levels for AC through 1 F, so the sense
+# source sees a's capacitance with d at AC ground and M4's Miller gain gone.
+NODE = """
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iref vdd iref 20u
+Cpd pd 0 0.5p
+Rpd pd in 50
+Cpad in 0 100f
+Xdut in out iref t0 t1 t2 t3 vdd vss a d d atrgc13_open
+Cload out 0 150f
+Vsense sense 0 dc 0 ac 1
+Csense sense a 1
+Vhold hold 0 dc 0 ac 0
+Chold hold d 1
+
+Vt0 t0 0 BIT0
+Vt1 t1 0 BIT1
+Vt2 t2 0 BIT2
+Vt3 t3 0 BIT3
+
+.control
+ac lin 3 5e6 15e6
+let farads = abs(imag(i(vsense)))/(2*pi*frequency)
+meas ac a_farads_low find farads at=10e6
+ac lin 3 290e6 310e6
+let farads = abs(imag(i(vsense)))/(2*pi*frequency)
+meas ac a_farads_high find farads at=300e6
+.endc
+.end
+"""
+
+
 def run(deck, name):
     folder = Path(os.environ["SIGNOFF_DIR"])
     path = folder / f"{name}.sp"
@@ -209,6 +325,29 @@ def linear(code):
     }
 
 
+def loop(code):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    body = opened_macro() + LOOP.replace("loop_voltage", f"loop{code}_voltage").replace("loop_current", f"loop{code}_current")
+    run(with_code(preamble(f"atrgc13 loop at code {code}") + body, code), f"loop{code}")
+    frequencies, v1, i1 = read_sweep(folder / f"loop{code}_voltage")
+    second, v2, i2 = read_sweep(folder / f"loop{code}_current")
+    if second != frequencies:
+        raise BenchError(f"loop{code}: the two sweeps differ")
+    gains = [loop_gain(*values) for values in zip(v1, i1, v2, i2)]
+    return loop_figures(frequencies, gains)
+
+
+def node_a(code):
+    body = opened_macro() + NODE
+    values = read_values(run(with_code(preamble(f"atrgc13 node a at code {code}") + body, code), f"node{code}"),
+                         ["a_farads_low", "a_farads_high"])
+    return values["a_farads_low"], values["a_farads_high"]
+
+
+def mismatch_sample():
+    return "_mismatch" in Path(os.environ["SIGNOFF_HEADER"]).read_text()
+
+
 def main():
     found = search()
     at_production = float(os.environ["SIGNOFF_TEMP"]) == 27 and float(os.environ["SIGNOFF_VDD"]) == 1.2
@@ -230,6 +369,17 @@ def main():
     print(f"production_code = {production}")
     print(f"zt_held_db = {decibels(zt_held):.4f}")
     print(f"dc_step_error_db = {decibels(results[found]['dc_ohm'] / results[found]['zt_ohm']):.4f}")
+
+    # Loop and node figures at the corners only, not in mismatch samples.
+    if not mismatch_sample():
+        for code in (0, 15):
+            loop_db, crossover, margin = loop(code)
+            low, high = node_a(code)
+            print(f"loop_gain_db_code{code} = {loop_db:.2f}")
+            print(f"loop_crossover_mhz_code{code} = {crossover / 1e6:.1f}")
+            print(f"phase_margin_deg_code{code} = {margin:.1f}")
+            print(f"a_ff_10mhz_code{code} = {low * 1e15:.1f}")
+            print(f"a_ff_300mhz_code{code} = {high * 1e15:.1f}")
 
 
 if __name__ == "__main__":

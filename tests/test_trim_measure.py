@@ -1,4 +1,6 @@
+import math
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -96,3 +98,75 @@ class CodeFromBits(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class LoopGain(unittest.TestCase):
+    def runs(self, gain, source_ohms, load_ohms):
+        """Break voltages and currents of an amplifier of gain -gain with output resistance
+        source_ohms, fed back through a wire to a load of load_ohms."""
+        conductance = 1 / load_ohms + (gain + 1) / source_ohms
+        v1 = (gain / source_ohms + 1 / load_ohms) / conductance
+        v2 = 1 / conductance
+        return v1, (v1 - 1) / load_ohms, v2, v2 / load_ohms
+
+    def test_known_answer(self):
+        gain = trim.loop_gain(*self.runs(10, 1000, 3000))
+        self.assertAlmostEqual(gain.real, 7.5, places=9)
+        self.assertAlmostEqual(gain.imag, 0, places=9)
+
+    def test_doubled_gain_is_seen(self):
+        self.assertGreater(trim.loop_gain(*self.runs(20, 1000, 3000)).real, 1.9 * 7.5)
+
+
+class LoopFigures(unittest.TestCase):
+    def sweep(self, low_gain, poles):
+        frequencies = [1e6 * 10 ** (k / 20) for k in range(81)]
+        gains = []
+        for frequency in frequencies:
+            value = complex(low_gain)
+            for pole in poles:
+                value /= 1 + 1j * frequency / pole
+            gains.append(value)
+        return frequencies, gains
+
+    def test_one_pole(self):
+        # 10 at DC, pole at 10 MHz: crossover near 99.5 MHz, margin near 90 degrees
+        low, crossover, margin = trim.loop_figures(*self.sweep(10, [10e6]))
+        self.assertAlmostEqual(low, 20 * math.log10(10 / math.sqrt(2)), places=2)
+        self.assertAlmostEqual(crossover / 1e6, 99.5, delta=1)
+        self.assertAlmostEqual(margin, 180 - math.degrees(math.atan(99.5 / 10)), delta=0.5)
+
+    def test_second_pole_lowers_margin(self):
+        _, _, one = trim.loop_figures(*self.sweep(100, [1e6]))
+        _, _, two = trim.loop_figures(*self.sweep(100, [1e6, 100e6]))
+        # unity near 78.6 MHz, where the poles take 89.3 and 38.2 degrees
+        self.assertAlmostEqual(two, 180 - 89.27 - 38.17, delta=0.5)
+        self.assertLess(two, one - 30)
+
+    def test_never_below_unity_fails(self):
+        with self.assertRaises(trim.BenchError):
+            trim.loop_figures(*self.sweep(1e6, [1e6]))
+
+    def test_below_unity_at_start_fails(self):
+        with self.assertRaises(trim.BenchError):
+            trim.loop_figures(*self.sweep(0.5, [1e6]))
+
+    def test_missing_point_fails(self):
+        frequencies, gains = self.sweep(10, [10e6])
+        with self.assertRaises(trim.BenchError):
+            trim.loop_figures(frequencies[:5], gains[:5])
+
+
+class ReadSweep(unittest.TestCase):
+    def test_garbled_line_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "sweep"
+            path.write_text(" 1e6 1 0 1e6 2 0\n 2e6 1 0\n")
+            with self.assertRaises(trim.BenchError):
+                trim.read_sweep(path)
+
+    def test_known_values(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "sweep"
+            path.write_text(" 1e6 1 -2 1e6 3 4\n")
+            self.assertEqual(trim.read_sweep(path), ([1e6], [complex(1, -2)], [complex(3, 4)]))
