@@ -17,12 +17,12 @@ Shigh probe held_high track_high 0 hold_switch
 Chold_low held_low 0 1p
 Chold_high held_high 0 1p
 .model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
-* The DC step reads about 0.35 dB above the 10 MHz transimpedance, and the search
-* ends up to one step below its threshold. At 1.08 V a held code reads up to 1.1 dB
-* lower than at 1.2 V, and at 1.32 V about 0.5 dB higher, so 54.9 mV (68.8 dBohm)
-* aims the trimmed 10 MHz value at 68.3 dBohm, the middle of that spread.
+* The search ends up to one step below its threshold. A held code reads about
+* 1 dB lower at 125 C and 1.08 V than at 27 C and 1.2 V, and about 0.6 dB higher
+* at -40 C and 1.32 V, so 53.8 mV (68.6 dBohm of DC step) aims the trimmed 10 MHz
+* value near 68.2 dBohm.
 * benches/tester.svh gives the SystemVerilog benches the same currents and threshold.
-Bcompare step_high_a 0 v=0.5 + 0.5*tanh((v(held_low) - v(held_high) - 54.9m)/0.2m)
+Bcompare step_high_a 0 v=0.5 + 0.5*tanh((v(held_low) - v(held_high) - 53.8m)/0.2m)
 Benable enable 0 v=1 - v(finished)
 
 * LOGIC STIMULUS
