@@ -15,7 +15,7 @@ Vsense pad in 0
 * of one booster finger with 24 times R1, held by a bounded loop at 0.37 V of I1 R1,
 * which the bias block gives at typ.
 XMreplica replica vbst vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-XRreplica vdd replica vss rsil w=2u l=2976u
+XRreplica vdd replica vss rsil w=2u l=3120u
 Vdrop vdd target 0.37
 Bloop vbst 0 v = max(0.2, min(0.9, 0.5 + 100*(v(replica) - v(target))))
 XMsink1 nsnk nsnk vss vss sg13_lv_nmos w=5u l=1u ng=1

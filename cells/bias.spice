@@ -51,11 +51,11 @@ XMload1 load_mid1 core_diode vss vss sg13_lv_nmos w=5u l=1u ng=1 ; one third of 
 XMload1c compare_gate core_diode load_mid1 vss sg13_lv_nmos w=20u l=1u ng=4 ; self-cascode
 
 * REPLICA LOOP
-* XRup and XRdown together equal 24 strips of 2 um by 85 um rsil, and R1 is 1.46
-* such strips, so I1 R1 is 1.46 times the replica's drop and follows the reference
+* XRup and XRdown together equal 24 strips of 2 um by 85 um rsil, and R1 is 1.53
+* such strips, so I1 R1 is 1.53 times the replica's drop and follows the reference
 * drop whatever the rsil sheet resistance. XMcmp senses the tap, so a 0.2 V drop
-* gives 0.27 V across the replica and 0.37 V of I1 R1 (M1's drain sits lower than
-* the replica's, so channel-length modulation takes a little of the 1.46).
+* gives 0.27 V across the replica and 0.38 V of I1 R1 (M1's drain sits lower than
+* the replica's, so channel-length modulation takes a little of the 1.53).
 XRup vdd replica_tap vss rsil w=2u l=1522u ; 74% of the replica load
 XRdown replica_tap replica_drain vss rsil w=2u l=537u ; rest of 24 strips
 XMrep replica_drain vbst vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; one M1 finger, 37.5 uA
