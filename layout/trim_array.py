@@ -1,9 +1,12 @@
 import kit
 
 # SIZES
-HIGH_W, HIGH_L = 3, 1.15        # rhigh part of a unit
+UNIT_W, UNIT_L = 3, 1.15        # rhigh part of a unit
+NARROW_W = 1
+NARROW_L = {"leg2": 3.08, "leg1": 6.27}  # each of the two segments
+UNITS = {"fixed": 2, "leg8": 4, "leg4": 8}
 SIL_W, SIL_L = 0.5, 33          # rsil part of a unit
-ORDER = ["leg1", "leg2", "leg4", "leg8", "fixed"]  # by the lowest set bit of a column index
+ORDER = ["leg1", "leg2", "leg4", "leg8", "fixed"]  # by the lowest set bit of a slot index
 SWITCHED = ["leg8", "leg4", "leg2", "leg1"]
 BITS = {"leg8": "t3", "leg4": "t2", "leg2": "t1", "leg1": "t0"}
 SWITCH_N = {"leg8": (24, 8), "leg4": (12, 4), "leg2": (6, 2), "leg1": (3, 1)}  # width, fingers
@@ -13,10 +16,15 @@ DAMP_W, DAMP_L = 1.2, 1.2
 
 # PITCHES
 SLOT = 1.4              # rsil columns
-COLUMN = 2 * SLOT       # rhigh columns, each two units in series
-ROW = 3.85              # rhigh rows, 0.45 um between salicide blocks
+SLOTS = 64              # last index; both ends and the middle of the rsil row are dummies
+COLUMN = 2.8            # turned rhigh units side by side
+ROW = 3.85              # turned rhigh units stacked, 0.45 um between salicide blocks
+NARROW_PITCH = 1.85     # narrow segments side by side, the same gap
+UNIT_EDGE = 1.185       # implants beyond the middle of a turned unit
+NARROW_EDGE = 0.7       # salicide block beyond the middle of a narrow segment
+HEAD = 0.855            # head centres of a turned unit from its middle
+GROUP_GAP = 0.45
 TRACK = 0.7
-SLOTS, COLUMNS = 64, 32  # last index; both ends and the middle of the rsil row are dummies
 
 # SWITCH ROWS
 INVERTER_AT = 1.5                           # from the tap of its row
@@ -27,7 +35,7 @@ ROW_GAP = {"nmos": 0.9, "pmos": 0.7}
 SIL_Y = 0.0                     # rsil bodies from here up
 SIL_STACK_Y = 37.5              # rsil inner ends change to Metal3 here
 DEVICE_Y = 48.4                 # bottom of every switch and inverter
-HIGH_Y = DEVICE_Y + 11.0        # lower rhigh row; the upper one is a ROW above
+A_GAP = 0.7                     # a track above the highest drain track
 
 
 def owner(index):
@@ -79,12 +87,79 @@ def mos(cell, kind, width, fingers, x, y, side="left"):
     return [s.center().x for s in strips], pad
 
 
+def turned_unit(cell, x, y):
+    """rhigh unit with its body centred on x and its heads west and east."""
+    device = kit.pcell("rhigh", w=UNIT_W, l=UNIT_L)
+    trans = kit.place(cell, device, x + UNIT_L / 2, y, rotation=90)
+    return sorted(kit.shapes_of(device, "Metal1", trans), key=lambda b: b.left)
+
+
+def narrow_segment(cell, length, x, y):
+    device = kit.pcell("rhigh", w=NARROW_W, l=length)
+    trans = kit.place(cell, device, x - NARROW_W / 2, y)
+    return sorted(kit.shapes_of(device, "Metal1", trans), key=lambda b: b.bottom)
+
+
+def bridge(cell, first, second):
+    """Metal1 across the gap between two facing heads."""
+    if first.right < second.left or second.right < first.left:
+        west, east = sorted((first, second), key=lambda b: b.left)
+        low, high = max(west.bottom, east.bottom), min(west.top, east.top)
+        half = min(0.15, (high - low) / 2)
+        middle = (low + high) / 2
+        kit.rect(cell, "Metal1", west.right - 0.05, middle - half, east.left + 0.05, middle + half)
+    else:
+        lower, upper = sorted((first, second), key=lambda b: b.bottom)
+        kit.rect(cell, "Metal1", max(lower.left, upper.left), lower.top - 0.05,
+                 min(lower.right, upper.right), upper.bottom + 0.05)
+
+
+def string(cell, heads, entry):
+    """Joins the free head of each resistor to the nearest head of the next one.
+    Returns the first and the last free head."""
+    def distance(one, other):
+        return one.center().distance(other.center())
+
+    first, free = heads[0][entry], heads[0][1 - entry]
+    for pair in heads[1:]:
+        near = min((0, 1), key=lambda side: distance(pair[side], free))
+        bridge(cell, free, pair[near])
+        free = pair[1 - near]
+    return first, free
+
+
+def u_order(columns):
+    """Places of a U over two rows: west along the bottom row from the middle, east
+    along the top row, then west again, so that both ends meet at the bottom."""
+    middle = columns // 2 - 1
+    return ([(c, 0) for c in range(middle, -1, -1)] + [(c, 1) for c in range(columns)]
+            + [(c, 0) for c in range(columns - 1, middle, -1)])
+
+
+def group_extent(leg):
+    """Width of a leg's rhigh group and the offset of its last head from its west edge."""
+    if leg in NARROW_L:
+        return 2 * NARROW_EDGE + NARROW_PITCH, NARROW_EDGE + NARROW_PITCH
+    columns = UNITS[leg] // 2
+    return 2 * UNIT_EDGE + (columns - 1) * COLUMN, UNIT_EDGE + (columns // 2) * COLUMN - HEAD
+
+
+def group(cell, leg, west, y):
+    """A switched leg's rhigh part from its west edge, bottom heads at y. Both ends
+    are bottom heads, so that a and the legN_high drop leave downwards side by side."""
+    if leg in NARROW_L:
+        first = west + NARROW_EDGE
+        heads = [narrow_segment(cell, NARROW_L[leg], x, y + 0.43) for x in (first, first + NARROW_PITCH)]
+        return string(cell, heads, 0)
+    middle = west + UNIT_EDGE
+    heads = [turned_unit(cell, middle + c * COLUMN, y + r * ROW) for c, r in u_order(UNITS[leg] // 2)]
+    return string(cell, heads, 1)
+
+
 def draw():
     top = kit.layout.create_cell("trim_array")
     slot_x = [SLOT * k for k in range(SLOTS + 1)]
-    column_x = [COLUMN * c for c in range(COLUMNS + 1)]
     slots = {leg: [k for k in range(SLOTS + 1) if owner(k) == leg] for leg in ORDER}
-    columns = {leg: [c for c in range(COLUMNS + 1) if owner(c) == leg] for leg in ORDER}
 
     # TRACK HEIGHTS
     sil_low = {leg: SIL_Y - 1.0 - TRACK * j for j, leg in enumerate(ORDER)}
@@ -93,14 +168,12 @@ def draw():
     gate_nets = [f"enable{leg[3:]}" for leg in SWITCHED] + [BITS[leg] for leg in SWITCHED] + ["vdd", "vss"]
     gate_y = {net: DEVICE_Y - 3.9 - TRACK * j for j, net in enumerate(gate_nets)}
     source_y = {leg: DEVICE_Y - 1.1 - TRACK * j for j, leg in enumerate(reversed(SWITCHED))}
-    drain_y = {leg: DEVICE_Y + 3.8 + TRACK * j for j, leg in enumerate(reversed(SWITCHED))}
-    upper_y = HIGH_Y + ROW
-    high_low = {net: HIGH_Y - 0.9 - TRACK * j for j, net in enumerate(["a", "leg1", "leg2", "leg4", "fixed"])}
-    high_stack_y = HIGH_Y - 4.4
-    high_high = {leg: upper_y + 3.9 + TRACK * j for j, leg in enumerate(ORDER[:4])}
-    tap_y = upper_y + 6.5
+    rank = {leg: j for j, leg in enumerate(reversed(SWITCHED))}  # drain tracks, innermost first
+    nmos_level, pmos_level = DEVICE_Y + 3.8, DEVICE_Y + 2.1
+    a_y = nmos_level + TRACK * (len(SWITCHED) - 1) + A_GAP
+    group_y = a_y + 0.6
+    tap_y = group_y + max(NARROW_L.values()) + 2.9
     bottom_tap_y = SIL_Y - 5.0
-    assert high_stack_y - TRACK >= max(drain_y.values())
     assert SIL_STACK_Y + TRACK <= min(gate_y.values())
     assert SIL_STACK_Y - TRACK >= max(sil_high.values())
 
@@ -137,58 +210,11 @@ def draw():
         kit.wire(top, "Metal1", slot_x[k], low_head, x, low_head)
         kit.wire(top, "Metal1", x, high_head, x, bottom_tap_y + 0.4)
 
-    # RHIGH ROWS
-    # A column holds two units, joined at their right heads, so both of its ends are
-    # left heads: the upper one reached from above, the lower one from below.
-    high = kit.pcell("rhigh", w=HIGH_W, l=HIGH_L)
-    for x in column_x:
-        for y in (HIGH_Y, upper_y):
-            kit.place(top, high, x + HIGH_L / 2, y, rotation=90)
-        kit.rect(top, "Metal1", x + 0.725, HIGH_Y + 2.9, x + 0.985, upper_y + 0.1)
-    left = [x - 0.855 for x in column_x]  # head centres of a turned unit are 0.855 um off its middle
-    upper_end, lower_end = upper_y + 2.98, HIGH_Y + 0.02
-
-    def high_strap(leg, first, second, side):
-        end, y = (upper_end, high_high[leg]) if side == "high" else (lower_end, high_low[leg])
-        for c in (first, second):
-            drop(top, left[c], end, y, 0.26)
-        track(top, y, [left[first], left[second]])
-
-    a_points = []
-    high_exit = {}
-    for leg in ORDER:
-        chain = columns[leg]
-        for i in range(len(chain) - 1):
-            high_strap(leg, chain[i], chain[i + 1], "high" if i % 2 == 0 else "low")
-        drop(top, left[chain[0]], lower_end, high_low["a"], 0.26)
-        a_points.append(left[chain[0]])
-        last = chain[-1]
-        if len(chain) % 2 == 0:
-            kit.wire(top, "Metal1", left[last], lower_end, left[last], high_stack_y, 0.26)
-            kit.via(top, "Metal1", "Metal3", left[last], high_stack_y)
-            high_exit[leg] = left[last]
-
-    for c in (0, COLUMNS):
-        kit.rect(top, "Metal1", left[c] - 0.13, HIGH_Y + 2.9, left[c] + 0.13, upper_y + 0.1)
-        kit.wire(top, "Metal1", left[c], upper_end, left[c], tap_y + 0.4, 0.26)
-
-    # FIXED LEG JOINT
-    # Apart from the gates and the damping capacitor, the only wire from the rhigh
-    # side to the rsil side.
-    joint_top = left[columns["fixed"][0]]
-    kit.via(top, "Metal1", "Metal3", joint_top, upper_y + 1.5)
-    kit.wire(top, "Metal3", joint_top, upper_y + 1.5, joint_top, high_low["fixed"])
-    kit.via(top, "Metal2", "Metal3", joint_top, high_low["fixed"])
-    joint_bottom = sil_entry["fixed"]
-    track(top, high_low["fixed"], [joint_top, joint_bottom])
-    kit.via(top, "Metal2", "Metal3", joint_bottom, high_low["fixed"])
-    kit.wire(top, "Metal3", joint_bottom, high_low["fixed"], joint_bottom, SIL_STACK_Y)
-
     # SWITCHES AND INVERTERS
     # NMOS rows from the left, then one well with every PMOS. Drains go up to the
     # legN_high tracks and sources down to the legN_sil tracks. Gates and supplies
     # drop further, to the gate tracks under the sources.
-    drains = {leg: [high_exit[leg]] for leg in SWITCHED}
+    drains = {leg: [] for leg in SWITCHED}
     sources = {leg: [sil_entry[leg]] for leg in SWITCHED}
     gates = {net: [] for net in gate_nets}
 
@@ -202,8 +228,7 @@ def draw():
         height = width / fingers
         for number, centre in enumerate(strips):
             if number % 2:
-                drop(top, centre, DEVICE_Y + height, drain_y[leg], 0.16)
-                drains[leg].append(centre)
+                drains[leg].append((centre, DEVICE_Y + height))
             else:
                 drop(top, centre, DEVICE_Y, source_y[leg], 0.16)
                 sources[leg].append(centre)
@@ -213,7 +238,8 @@ def draw():
     well_margin, tap_margin = 0.6, 0.55
     width = sum(row_width("nmos", leg) + row_width("pmos", leg) for leg in SWITCHED) \
         + well_margin + tap_margin - ROW_GAP["pmos"] + 0.31
-    x = slot_x[-1] + 1.0 - width
+    cluster_left = slot_x[-1] + 1.0 - width
+    x = cluster_left
     for leg in SWITCHED:
         enable = f"enable{leg[3:]}"
         tap_strip(top, "ptap1", x, DEVICE_Y, 1, 3)
@@ -227,6 +253,7 @@ def draw():
         kit.rect(top, "Metal1", gate_pad[0] - 0.15, DEVICE_Y - 0.18, gate_pad[0] + 0.01, DEVICE_Y + 0.33)
         to_gate_track(enable, gate_pad[0] - 0.07, gate_pad[1])
         x += row_width("nmos", leg)
+    nmos_drains = {leg: [x for x, _ in drains[leg]] for leg in SWITCHED}
 
     well_left = x + well_margin
     x = well_left + tap_margin
@@ -246,13 +273,79 @@ def draw():
     well_right = x - ROW_GAP["pmos"] + 0.31
     kit.rect(top, "NWell", well_left, DEVICE_Y - 0.31, well_right, DEVICE_Y + 1.3 + 0.31)
 
+    # RHIGH GROUPS
+    # Each switched leg's rhigh part sits over its NMOS switch, where its drain
+    # track begins, and the groups follow the NMOS row so that a stays short. A
+    # group's last head drops straight onto the drain track, lined up with a drain
+    # of its own where one is in reach, because a drop a few tenths away would
+    # leave a Metal1 notch between the two vias.
+    a_points = []
+    west = cluster_left
     for leg in SWITCHED:
-        track(top, drain_y[leg], drains[leg])
-        kit.wire(top, "Metal3", high_exit[leg], high_stack_y, high_exit[leg], drain_y[leg])
-        kit.via(top, "Metal2", "Metal3", high_exit[leg], drain_y[leg])
+        span, last = group_extent(leg)
+        exit_x = kit.snap(west + last)
+        reach = [x for x in nmos_drains[leg] if exit_x <= x <= exit_x + 1.5]
+        if reach:
+            exit_x = reach[0]
+        first, final = group(top, leg, exit_x - last, group_y)
+        assert abs(final.center().x - exit_x) < 0.01
+        others = [x for other in SWITCHED for x, _ in drains[other]]
+        assert all(abs(x - exit_x) > 0.45 for x in others if x != exit_x)
+        drop(top, first.center().x, first.bottom, a_y, 0.16)
+        a_points.append(first.center().x)
+        drains[leg].append((exit_x, final.bottom))
+        west = exit_x - last + span + GROUP_GAP
+
+    # The fixed leg's units are stacked left of the NMOS row, under the a track and
+    # near the first rsil strip of their leg.
+    fixed_x = cluster_left - 3.85
+    upper_y = a_y - 0.6 - UNIT_W
+    heads = [turned_unit(top, fixed_x, upper_y - k * ROW) for k in range(UNITS["fixed"])]
+    fixed_first, fixed_last = string(top, heads, 1)
+    drop(top, fixed_first.center().x, fixed_first.top, a_y, 0.16)
+    a_points.append(fixed_first.center().x)
+
+    # DRAIN TRACKS
+    # A drain track runs as low as the smaller legs' tracks let it. It steps up a
+    # pitch before an inner track begins and down again after it ends, and it drops
+    # over the PMOS, which are 1.7 um shorter than the NMOS. Neighbouring steps are
+    # staggered by a pitch, so the tracks never touch.
+    spans = {leg: (min(x for x, _ in drains[leg]), max(x for x, _ in drains[leg])) for leg in SWITCHED}
+    for leg in SWITCHED:
+        steps = [(well_left + 0.6 + TRACK * rank[leg], pmos_level - nmos_level)]
+        for inner in SWITCHED:
+            if rank[inner] < rank[leg]:
+                offset = TRACK * (rank[leg] - rank[inner])
+                steps += [(spans[inner][0] - offset, TRACK), (spans[inner][1] + offset, -TRACK)]
+        steps.sort()
+
+        def level(x):
+            return nmos_level + sum(rise for at, rise in steps if at <= x)
+
+        start, end = spans[leg]
+        x, y = start, level(start)
+        for at, rise in steps:
+            if start < at < end:
+                kit.wire(top, "Metal2", x, y, at, y, kit.PAD)
+                kit.wire(top, "Metal2", at, y, at, y + rise, kit.PAD)
+                x, y = at, y + rise
+        kit.wire(top, "Metal2", x, y, end, y, kit.PAD)
+        for x, y in drains[leg]:
+            drop(top, x, y, level(x), 0.16)
+
+    for leg in SWITCHED:
         track(top, source_y[leg], sources[leg])
         kit.wire(top, "Metal3", sil_entry[leg], SIL_STACK_Y, sil_entry[leg], source_y[leg])
         kit.via(top, "Metal2", "Metal3", sil_entry[leg], source_y[leg])
+
+    # FIXED LEG JOINT
+    # Apart from the gates and the damping capacitor, the only wire from the rhigh
+    # side to the rsil side.
+    joint_x, joint_y = sil_entry["fixed"], fixed_last.bottom + 0.3
+    kit.via(top, "Metal1", "Metal2", fixed_last.center().x, joint_y)
+    kit.wire(top, "Metal2", joint_x, joint_y, fixed_last.center().x, joint_y)
+    kit.via(top, "Metal2", "Metal3", joint_x, joint_y)
+    kit.wire(top, "Metal3", joint_x, SIL_STACK_Y, joint_x, joint_y)
 
     # PORTS AND SUPPLIES
     edge = slot_x[-1] + 2.8
@@ -264,11 +357,15 @@ def draw():
 
     # tap strips along both resistor groups, joined on Metal3 at the right edge
     left_tap, right = slot_x[0] - 2.0, slot_x[-1] + 2.0
-    for y in (bottom_tap_y, tap_y):
-        tap_strip(top, "ptap1", left_tap, y, right - left_tap, 0.8)
+    tap_strip(top, "ptap1", left_tap, bottom_tap_y, right - left_tap, 0.8)
     for x in (left_tap, right - 0.8):
         tap_strip(top, "ptap1", x, bottom_tap_y + 1.2, 0.8, SIL_L + 4.3)
         kit.rect(top, "Metal1", x + 0.1, bottom_tap_y + 0.4, x + 0.7, bottom_tap_y + 1.6)
+    high_tap = fixed_x - UNIT_EDGE - 1.6
+    tap_strip(top, "ptap1", high_tap, tap_y, right - high_tap, 0.8)
+    side_bottom = upper_y - (UNITS["fixed"] - 1) * ROW
+    tap_strip(top, "ptap1", high_tap, side_bottom, 0.8, tap_y - 0.6 - side_bottom)
+    kit.rect(top, "Metal1", high_tap + 0.1, tap_y - 1.0, high_tap + 0.7, tap_y + 0.4)
     rail = edge + 1.2
     for y in (bottom_tap_y + 0.4, tap_y + 0.4):
         kit.wire(top, "Metal1", right - 0.3, y, rail, y)
@@ -279,22 +376,20 @@ def draw():
     kit.label(top, "Metal3", "vss", rail, tap_y + 0.4)
 
     # DAMPING CAPACITOR
-    # a comes down and d comes up on one Metal3 line, which meets only at the plates.
-    # The x avoids notches with the via pads of columns 1 and 2 on both tracks.
-    cap_x, cap_y = 3.7, 46.0
+    # a comes down and d comes up on one line, which meets only at the plates. It
+    # runs between the fixed units and the NMOS row, clear of the joint.
+    cap_x, cap_y = cluster_left - 1.25, a_y - 3.0
     kit.place(top, kit.pcell("cmim", w=DAMP_W, l=DAMP_L), cap_x - DAMP_W / 2, cap_y - DAMP_L / 2)
     grow = kit.TOP_PAD / 2
-    kit.rect(top, "TopMetal1", cap_x - grow, cap_y - grow, cap_x + grow, cap_y + 3.0)
-    kit.via(top, "Metal2", "Metal3", cap_x, high_low["a"])
-    kit.wire(top, "Metal3", cap_x, high_low["a"], cap_x, cap_y + 3.0)
-    kit.via(top, "Metal3", "TopMetal1", cap_x, cap_y + 3.0)
+    kit.rect(top, "TopMetal1", cap_x - grow, cap_y - grow, cap_x + grow, a_y)
+    kit.via(top, "Metal2", "TopMetal1", cap_x, a_y)
     kit.rect(top, "Metal5", cap_x - 0.5, cap_y - 2.6, cap_x + 0.5, cap_y - 1.0)
     kit.via(top, "Metal3", "Metal5", cap_x, cap_y - 2.4)
     kit.wire(top, "Metal3", cap_x, cap_y - 2.4, cap_x, d_y)
     kit.via(top, "Metal2", "Metal3", cap_x, d_y)
 
-    track(top, high_low["a"], a_points + [cap_x])
-    kit.label(top, "Metal2", "a", a_points[0], high_low["a"])
+    track(top, a_y, a_points + [cap_x])
+    kit.label(top, "Metal2", "a", cap_x, a_y)
     track(top, d_y, d_points + [cap_x])
     kit.label(top, "Metal2", "d", d_points[0], d_y)
     return top
