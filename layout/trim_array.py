@@ -1,3 +1,5 @@
+import pya
+
 import kit
 
 # SIZES
@@ -12,7 +14,8 @@ BITS = {"leg8": "t3", "leg4": "t2", "leg2": "t1", "leg1": "t0"}
 SWITCH_N = {"leg8": (24, 8), "leg4": (12, 4), "leg2": (6, 2), "leg1": (3, 1)}  # width, fingers
 SWITCH_P = {"leg8": (15.6, 12), "leg4": (7.8, 6), "leg2": (3.9, 3), "leg1": (1.95, 3)}
 INVERT_N_W, INVERT_P_W, GATE_L = 0.5, 1, 0.13
-DAMP_W, DAMP_L = 1.2, 1.2
+CAP_HIGH = {"leg8": 5.265, "leg4": 3.71, "leg2": 2.605, "leg1": 1.83}    # cmim sides, a to legN_high
+CAP_SIL = {"leg8": 5.95, "leg4": 4.195, "leg2": 2.95, "leg1": 2.07}      # legN_sil to d
 
 # PITCHES
 SLOT = 1.4              # rsil columns
@@ -26,6 +29,12 @@ HEAD = 0.855            # head centres of a turned unit from its middle
 GROUP_GAP = 0.45
 TRACK = 0.7
 
+# MIM RULES
+PLATE = 0.6             # Metal5 beyond the MIM
+ISLAND = 0.31           # half the Metal5 under a TopVia1
+METAL_SPACE = 0.21      # Metal5
+TOP_SPACE = 1.64        # TopMetal1
+
 # SWITCH ROWS
 INVERTER_AT = 1.5                           # from the tap of its row
 SWITCH_AT = {"nmos": 1.3, "pmos": 1.95}     # from the inverter; the PMOS side also holds the enable drop
@@ -36,6 +45,16 @@ SIL_Y = 0.0                     # rsil bodies from here up
 SIL_STACK_Y = 37.5              # rsil inner ends change to Metal3 here
 DEVICE_Y = 48.4                 # bottom of every switch and inverter
 A_GAP = 0.7                     # a track above the highest drain track
+
+
+def top_plate(side):
+    """TopMetal1 of a cmim PCell, from the lower left corner of its MIM."""
+    return kit.shapes_of(kit.pcell("cmim", w=side, l=side), "TopMetal1")[0]
+
+
+def mim(cell, side, x, y):
+    kit.place(cell, kit.pcell("cmim", w=side, l=side), x, y)
+    return pya.DBox(x - PLATE, y - PLATE, x + side + PLATE, y + side + PLATE)  # its Metal5
 
 
 def owner(index):
@@ -280,6 +299,7 @@ def draw():
     # of its own where one is in reach, because a drop a few tenths away would
     # leave a Metal1 notch between the two vias.
     a_points = []
+    ends = {}
     west = cluster_left
     for leg in SWITCHED:
         span, last = group_extent(leg)
@@ -294,6 +314,7 @@ def draw():
         drop(top, first.center().x, first.bottom, a_y, 0.16)
         a_points.append(first.center().x)
         drains[leg].append((exit_x, final.bottom))
+        ends[leg] = first, final, exit_x - last + span / 2
         west = exit_x - last + span + GROUP_GAP
 
     # The fixed leg's units are stacked left of the NMOS row, under the a track and
@@ -339,8 +360,7 @@ def draw():
         kit.via(top, "Metal2", "Metal3", sil_entry[leg], source_y[leg])
 
     # FIXED LEG JOINT
-    # Apart from the gates and the damping capacitor, the only wire from the rhigh
-    # side to the rsil side.
+    # Apart from the gates, the only wire from the rhigh side to the rsil side.
     joint_x, joint_y = sil_entry["fixed"], fixed_last.bottom + 0.3
     kit.via(top, "Metal1", "Metal2", fixed_last.center().x, joint_y)
     kit.wire(top, "Metal2", joint_x, joint_y, fixed_last.center().x, joint_y)
@@ -375,21 +395,78 @@ def draw():
     kit.wire(top, "Metal3", rail, bottom_tap_y + 0.4, rail, tap_y + 0.4)
     kit.label(top, "Metal3", "vss", rail, tap_y + 0.4)
 
-    # DAMPING CAPACITOR
-    # a comes down and d comes up on one line, which meets only at the plates. It
-    # runs between the fixed units and the NMOS row, clear of the joint.
-    cap_x, cap_y = cluster_left - 1.25, a_y - 3.0
-    kit.place(top, kit.pcell("cmim", w=DAMP_W, l=DAMP_L), cap_x - DAMP_W / 2, cap_y - DAMP_L / 2)
-    grow = kit.TOP_PAD / 2
-    kit.rect(top, "TopMetal1", cap_x - grow, cap_y - grow, cap_x + grow, a_y)
-    kit.via(top, "Metal2", "TopMetal1", cap_x, a_y)
-    kit.rect(top, "Metal5", cap_x - 0.5, cap_y - 2.6, cap_x + 0.5, cap_y - 1.0)
-    kit.via(top, "Metal3", "Metal5", cap_x, cap_y - 2.4)
-    kit.wire(top, "Metal3", cap_x, cap_y - 2.4, cap_x, d_y)
-    kit.via(top, "Metal2", "Metal3", cap_x, d_y)
+    # LEG CAPACITORS, A SIDE
+    # Each rhigh capacitor lies over its own group, clear of the a islands below. Its
+    # top plate comes down onto the a track at the group's first head and its bottom
+    # plate straight down to the last head, so neither a nor legN_high gets a new
+    # track. Going east to west, a MIM moves west until its plates are far enough
+    # from the next ones.
+    half = kit.TOP_PAD / 2
+    high_y = a_y + ISLAND + METAL_SPACE + PLATE + 0.05
+    tops, plates = {}, {}
+    for leg in reversed(SWITCHED):
+        side = CAP_HIGH[leg]
+        first, final, middle = ends[leg]
+        tap_x, plate = first.center().x, top_plate(side)
+        head = final.center()
+        pad = pya.DBox(head.x - kit.PAD / 2, head.y - kit.PAD / 2, head.x + kit.PAD / 2, head.y + kit.PAD / 2)
+        low, high = sorted((tap_x - half - plate.left, tap_x + half - plate.right))
+        x = min(max(middle - side / 2, low), high)
+        if tops:
+            neighbour = SWITCHED[SWITCHED.index(leg) + 1]
+            assert tap_x + half <= tops[neighbour] - TOP_SPACE
+            x = min(x, tops[neighbour] - TOP_SPACE - plate.right,
+                    plates[neighbour].left - METAL_SPACE - side - PLATE)
+            assert x >= low and pad.right <= plates[neighbour].left - METAL_SPACE
+        x = kit.snap(x)
+        tops[leg] = min(x + plate.left, tap_x - half)
+        plates[leg] = mim(top, side, x, high_y) + pad
 
-    track(top, a_y, a_points + [cap_x])
-    kit.label(top, "Metal2", "a", cap_x, a_y)
-    track(top, d_y, d_points + [cap_x])
+        kit.via(top, "Metal1", "Metal5", head.x, head.y)
+        kit.rect(top, "Metal5", plates[leg].left, plates[leg].bottom, plates[leg].right, plates[leg].top)
+        kit.via(top, "Metal2", "TopMetal1", tap_x, a_y)
+        reach = plate.top if plate.width() < kit.TOP_PAD else plate.bottom + 0.5
+        kit.rect(top, "TopMetal1", tap_x - half, a_y - half, tap_x + half, high_y + reach)
+
+    # LEG CAPACITORS, D SIDE
+    # The rsil capacitors stand in a row over the east end of the rsil row, tops
+    # level with the bodies' ends, on one Metal5 plate that is d and meets the east
+    # end of the d track. Each top plate is fed on Metal3 from its leg's rsil entry,
+    # with a jog east where the row has no room over the entry. The last one sits
+    # over the dummy and the tap strip.
+    sil_top = SIL_Y + SIL_L
+    pad_y = sil_top + PLATE + METAL_SPACE + ISLAND + 0.05
+    jog_y = (pad_y + SIL_STACK_Y) / 2
+    east, d_plates = None, []
+    for leg in sorted(SWITCHED, key=sil_entry.get):
+        side, entry = CAP_SIL[leg], sil_entry[leg]
+        plate = top_plate(side)
+        pad_x = entry if east is None else max(entry, east + TOP_SPACE + half)
+        low, high = sorted((pad_x - half - plate.left, pad_x + half - plate.right))
+        x = low if east is None else max(low, east + TOP_SPACE - plate.left)
+        assert x <= high
+        x = kit.snap(x)
+        east = max(x + plate.right, pad_x + half)
+        d_plates.append(mim(top, side, x, sil_top - side))
+
+        kit.via(top, "Metal3", "TopMetal1", pad_x, pad_y)
+        reach = plate.bottom if plate.width() < kit.TOP_PAD else plate.top - 0.5
+        kit.rect(top, "TopMetal1", pad_x - half, sil_top - side + reach, pad_x + half, pad_y + half)
+        if pad_x == entry:
+            kit.wire(top, "Metal3", entry, SIL_STACK_Y, entry, pad_y)
+        else:
+            kit.wire(top, "Metal3", entry, SIL_STACK_Y, entry, jog_y)
+            kit.wire(top, "Metal3", entry, jog_y, pad_x, jog_y)
+            kit.wire(top, "Metal3", pad_x, jog_y, pad_x, pad_y)
+    for left, right in zip(d_plates, d_plates[1:]):
+        kit.rect(top, "Metal5", left.right, max(left.bottom, right.bottom), right.left, sil_top + PLATE)
+    d_end = max(d_points)
+    kit.via(top, "Metal2", "Metal5", d_end, d_y)
+    kit.rect(top, "Metal5", d_end - kit.PAD / 2, sil_top, d_plates[0].left, sil_top + PLATE)
+    kit.rect(top, "Metal5", d_end - kit.PAD / 2, sil_top, d_end + kit.PAD / 2, d_y + kit.PAD / 2)
+
+    track(top, a_y, a_points)
+    kit.label(top, "Metal2", "a", min(a_points), a_y)
+    track(top, d_y, d_points)
     kit.label(top, "Metal2", "d", d_points[0], d_y)
     return top
