@@ -20,7 +20,7 @@ Xfixed_s2 fixed_s1 d vss rsil w=0.5u l=33u
 * A set bit turns its leg off. With slow NMOS and fast PMOS at -40 C the common
 * mode sits high and the NMOS has almost no drive, so the PMOS is two thirds of
 * the NMOS width.
-* Each switched leg has a capacitor across each of its two parts, 100 ps with
+* Each switched leg has a capacitor across each of its two parts, 200 ps with
 * that part's resistance, so the legs that are on damp the loop at low codes,
 * where it peaks, and an open leg's rsil is tied to d at high frequency instead
 * of hanging its distributed RC there. The fixed leg has none, because code 15
@@ -35,8 +35,8 @@ Xswitch8_n leg8_high enable8 leg8_sil vss sg13_lv_nmos w=24u l=0.13u ng=8 ; inne
 Xswitch8_p leg8_high t3 leg8_sil vdd sg13_lv_pmos w=15.6u l=0.13u ng=12
 Xinvert8_n enable8 t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static
 Xinvert8_p enable8 t3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; static
-Xcap8_h a leg8_high cap_cmim w=5.265u l=5.265u ; 42.4 fF, 100 ps across the rhigh part
-Xcap8_s leg8_sil d cap_cmim w=5.95u l=5.95u ; 54.1 fF, 100 ps across the rsil part
+Xcap8_h a leg8_high cap_cmim w=7.47u l=7.47u ; 84.9 fF, 200 ps across the rhigh part
+Xcap8_s leg8_sil d cap_cmim w=8.44u l=8.44u ; 108.2 fF, 200 ps across the rsil part
 Xleg8_s1 leg8_sil leg8_s1 vss rsil w=0.5u l=33u ; unit, rsil part
 Xleg8_s2 leg8_s1 leg8_s2 vss rsil w=0.5u l=33u
 Xleg8_s3 leg8_s2 leg8_s3 vss rsil w=0.5u l=33u
@@ -55,8 +55,8 @@ Xswitch4_n leg4_high enable4 leg4_sil vss sg13_lv_nmos w=12u l=0.13u ng=4 ; inne
 Xswitch4_p leg4_high t2 leg4_sil vdd sg13_lv_pmos w=7.8u l=0.13u ng=6
 Xinvert4_n enable4 t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static
 Xinvert4_p enable4 t2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; static
-Xcap4_h a leg4_high cap_cmim w=3.71u l=3.71u ; 21.2 fF, 100 ps across the rhigh part
-Xcap4_s leg4_sil d cap_cmim w=4.195u l=4.195u ; 27.1 fF, 100 ps across the rsil part
+Xcap4_h a leg4_high cap_cmim w=5.265u l=5.265u ; 42.4 fF, 200 ps across the rhigh part
+Xcap4_s leg4_sil d cap_cmim w=5.95u l=5.95u ; 54.1 fF, 200 ps across the rsil part
 Xleg4_s1 leg4_sil leg4_s1 vss rsil w=0.5u l=33u ; unit, rsil part
 Xleg4_s2 leg4_s1 leg4_s2 vss rsil w=0.5u l=33u
 Xleg4_s3 leg4_s2 leg4_s3 vss rsil w=0.5u l=33u
@@ -73,8 +73,8 @@ Xswitch2_n leg2_high enable2 leg2_sil vss sg13_lv_nmos w=6u l=0.13u ng=2 ; inner
 Xswitch2_p leg2_high t1 leg2_sil vdd sg13_lv_pmos w=3.9u l=0.13u ng=3
 Xinvert2_n enable2 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static
 Xinvert2_p enable2 t1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; static
-Xcap2_h a leg2_high cap_cmim w=2.605u l=2.605u ; 10.6 fF, 100 ps across the rhigh part
-Xcap2_s leg2_sil d cap_cmim w=2.95u l=2.95u ; 13.5 fF, 100 ps across the rsil part
+Xcap2_h a leg2_high cap_cmim w=3.71u l=3.71u ; 21.2 fF, 200 ps across the rhigh part
+Xcap2_s leg2_sil d cap_cmim w=4.195u l=4.195u ; 27.1 fF, 200 ps across the rsil part
 Xleg2_s1 leg2_sil leg2_s1 vss rsil w=0.5u l=33u ; unit, rsil part
 Xleg2_s2 leg2_s1 leg2_s2 vss rsil w=0.5u l=33u
 Xleg2_s3 leg2_s2 leg2_s3 vss rsil w=0.5u l=33u
@@ -99,8 +99,8 @@ Xswitch1_n leg1_high enable1 leg1_sil vss sg13_lv_nmos w=3u l=0.13u ng=1 ; inner
 Xswitch1_p leg1_high t0 leg1_sil vdd sg13_lv_pmos w=1.95u l=0.13u ng=3
 Xinvert1_n enable1 t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static
 Xinvert1_p enable1 t0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; static
-Xcap1_h a leg1_high cap_cmim w=1.83u l=1.83u ; 5.3 fF, 100 ps across the rhigh part
-Xcap1_s leg1_sil d cap_cmim w=2.07u l=2.07u ; 6.8 fF, 100 ps across the rsil part
+Xcap1_h a leg1_high cap_cmim w=2.605u l=2.605u ; 10.6 fF, 200 ps across the rhigh part
+Xcap1_s leg1_sil d cap_cmim w=2.95u l=2.95u ; 13.5 fF, 200 ps across the rsil part
 Xleg1_s1 leg1_sil leg1_s1 vss rsil w=0.5u l=33u ; unit, rsil part
 Xleg1_s2 leg1_s1 leg1_s2 vss rsil w=0.5u l=33u
 Xleg1_s3 leg1_s2 leg1_s3 vss rsil w=0.5u l=33u

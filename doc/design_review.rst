@@ -201,3 +201,119 @@ specification and a note of the changes alone.
      - The trim bench reports noise at the found code. The zero is 0.5 pF
        rather than the 0.7 pF that gave 373 nA at tt, 125 C.
      - row noise at slow_hot; noise_na at the hot crossings
+
+Review of the drawn core
+------------------------
+
+The landed design with rgc_input, interstage and trim_array drawn was read and
+simulated by three reviewers who had no part in it (bandwidth node by node on
+the extracted netlist at slow_hot, the layout, and the benches and documents).
+The findings on the circuit and layout are below. Those on the benches, tests,
+faults and documents are taken up next, on the design these changes leave.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Open trim legs hung their rsil and wiring on a: 740 fF on a at code 15
+       (slow_hot, 10 MHz, extracted), and 314 MHz that rose to 681 MHz with
+       the open legs disconnected.
+     - blocks bandwidth
+     - A gate between each leg's rhigh part (at a) and rsil part (at d), legs 2
+       and 1 with narrow rhigh segments, and a capacitor across each part of
+       every switched leg.
+     - row bandwidth at every corner and code, extracted; the trim bench's
+       a_ff_10mhz and a_ff_300mhz at codes 0 and 15
+   * - 24
+     - The inter-stage loop gain was 13.1 dB, held down by R4.
+     - blocks bandwidth
+     - M4 works into a degenerated NMOS sink fed from the bias block with its
+       gate line filtered at 0.8 MHz. The loop gain is 21 dB.
+     - the trim bench's loop_gain_db, loop_crossover_mhz and
+       phase_margin_deg at codes 0 and 15; rows peaking and overshoot
+   * - 25
+     - The array's leg ends ran beside d for up to 195 um, and its impedance
+       at code 15 fell from 2581 to 2197 ohm at 510 MHz.
+     - blocks bandwidth
+     - The array is redrawn in two groups, rhigh at a and rsil at d, with the
+       gates between and no a-side net beside a d-side net outside the gates
+       and the fixed leg's joint. Its impedance at code 15 falls 3% by 500 MHz.
+     - LVS and the trim_array rows; the bandwidth row
+   * - 26
+     - About 250 fF of resistor body sat up to 210 um from the only four
+       ptaps.
+     - costs robustness
+     - ptap strips along both resistor groups of the array and beside the
+       resistors of the inter-stage.
+     - DRC and LVS of trim_array and interstage
+   * - 27
+     - A general transistor-row generator and a one-channel router in the
+       layout script pulled every net to one channel.
+     - costs clarity and bandwidth
+     - One short script a block (layout/rgc_input.py, interstage.py,
+       trim_array.py on shared primitives in layout/kit.py), each net's path
+       chosen for it. The input stage's wiring on in, a and g2 fell from 58,
+       39 and 44 fF to 36, 21 and 23 fF.
+     - DRC and LVS of the three blocks; rgc_input's input-impedance row
+
+Review of the revision after the drawn core
+-------------------------------------------
+
+The plan's revision after the drawn core was read by one reviewer who had no
+part in it, before any of it was built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - A gate at each end of a leg doubles the gate resistance, which takes
+       the range down at sf, 1.08 V, -40 C to about 1.9 dB, or needs gates
+       twice as wide.
+     - blocks trim range or bandwidth
+     - One gate a leg, between its two parts. The gates keep their size,
+       because wider ones cost 13% of the bandwidth.
+     - rows trim_range and array_range_down (still open)
+   * - 29
+     - At ss, 1.08 V, -40 C and the 25 uA test current d sits near 0.40 V,
+       about what a sink with 0.2 V of degeneration needs, and the buffer
+       sink loses about 75 mV at slow_hot once cs2 stops following the
+       supply.
+     - blocks the trim search and the pulse
+     - The sink's degeneration is 0.12 V, and the output follower works into
+       an rsil load instead of a mirrored sink.
+     - rows load_sink_headroom and load_sink_headroom_test of atrgc13_own;
+       level_out_test in the op record
+   * - 30
+     - Without R4 the damping falls at fast_cold, code 0, and cs2's zero adds
+       about 1 dB near 1.3 GHz.
+     - blocks peaking and overshoot
+     - Capacitors across each part of every switched leg damp the low codes.
+       cs2's zero is 0.7 pF, sized with them.
+     - rows peaking and overshoot at every corner and code; phase_margin_deg
+       of the trim bench
+   * - 31
+     - Raising I1 R1 for M2 at fs, 1.08 V, 125 C takes the input sink at ss,
+       1.08 V, -40 C below 50 mV.
+     - blocks m2_headroom
+     - R1 from 435 to 456 Ohm and M4 at 5.7 uA/um leave 64 mV for M2 and
+       63 mV for the input sink.
+     - rows m2_headroom, m2_headroom_test, input_sink_headroom and
+       input_sink_headroom_test of atrgc13_own
+   * - 32
+     - The degenerated sink has about twice R4's noise power, so tt, 1.2 V,
+       125 C would read about 358 nA.
+     - blocks noise at a crossing
+     - The sink's gate is filtered at 0.8 MHz. The noise shares put the sink
+       at about 60 nA of 334 nA at slow_hot on the schematic.
+     - row noise at slow_hot; noise_na at the hot crossings
+       (runs/crossings.txt)

@@ -14,8 +14,8 @@ BITS = {"leg8": "t3", "leg4": "t2", "leg2": "t1", "leg1": "t0"}
 SWITCH_N = {"leg8": (24, 8), "leg4": (12, 4), "leg2": (6, 2), "leg1": (3, 1)}  # width, fingers
 SWITCH_P = {"leg8": (15.6, 12), "leg4": (7.8, 6), "leg2": (3.9, 3), "leg1": (1.95, 3)}
 INVERT_N_W, INVERT_P_W, GATE_L = 0.5, 1, 0.13
-CAP_HIGH = {"leg8": 5.265, "leg4": 3.71, "leg2": 2.605, "leg1": 1.83}    # cmim sides, a to legN_high
-CAP_SIL = {"leg8": 5.95, "leg4": 4.195, "leg2": 2.95, "leg1": 2.07}      # legN_sil to d
+CAP_HIGH = {"leg8": 7.47, "leg4": 5.265, "leg2": 3.71, "leg1": 2.605}    # cmim sides, a to legN_high
+CAP_SIL = {"leg8": 8.44, "leg4": 5.95, "leg2": 4.195, "leg1": 2.95}      # legN_sil to d
 
 # PITCHES
 SLOT = 1.4              # rsil columns
