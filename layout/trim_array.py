@@ -32,7 +32,7 @@ TRACK = 0.7
 # MIM RULES
 PLATE = 0.6             # Metal5 beyond the MIM
 ISLAND = 0.31           # half the Metal5 under a TopVia1
-METAL_SPACE = 0.21      # Metal5
+METAL_SPACE = 0.21      # Metal3 and Metal5
 TOP_SPACE = 1.64        # TopMetal1
 
 # SWITCH ROWS
@@ -314,7 +314,7 @@ def draw():
         drop(top, first.center().x, first.bottom, a_y, 0.16)
         a_points.append(first.center().x)
         drains[leg].append((exit_x, final.bottom))
-        ends[leg] = first, final, exit_x - last + span / 2
+        ends[leg] = first, final
         west = exit_x - last + span + GROUP_GAP
 
     # The fixed leg's units are stacked left of the NMOS row, under the a track and
@@ -396,34 +396,78 @@ def draw():
     kit.label(top, "Metal3", "vss", rail, tap_y + 0.4)
 
     # LEG CAPACITORS, A SIDE
-    # Each rhigh capacitor lies over its own group, clear of the a islands below. Its
-    # top plate comes down onto the a track at the group's first head and its bottom
-    # plate straight down to the last head, so neither a nor legN_high gets a new
-    # track. Going east to west, a MIM moves west until its plates are far enough
-    # from the next ones.
+    # Each rhigh capacitor lies over the rhigh groups, clear of the a islands below.
+    # Its top plate comes down onto the a track at its group's first head and its
+    # bottom plate straight down to the last head, so neither a nor legN_high gets a
+    # new track. Legs 2 and 1 only fit with the row packed against the east end of
+    # the a track, so it is packed that way first. Then each MIM in turn takes the
+    # place in its lead's range that leaves the widest Metal5 gaps to its neighbours,
+    # because the coupling between neighbouring bottom plates adds to both legN_high.
+    # Leg 8's MIM is wider than its group and overhangs it to the west, where
+    # nothing is drawn below.
     half = kit.TOP_PAD / 2
     high_y = a_y + ISLAND + METAL_SPACE + PLATE + 0.05
-    tops, plates = {}, {}
-    for leg in reversed(SWITCHED):
-        side = CAP_HIGH[leg]
-        first, final, middle = ends[leg]
-        tap_x, plate = first.center().x, top_plate(side)
-        head = final.center()
-        pad = pya.DBox(head.x - kit.PAD / 2, head.y - kit.PAD / 2, head.x + kit.PAD / 2, head.y + kit.PAD / 2)
-        low, high = sorted((tap_x - half - plate.left, tap_x + half - plate.right))
-        x = min(max(middle - side / 2, low), high)
-        if tops:
-            neighbour = SWITCHED[SWITCHED.index(leg) + 1]
-            assert tap_x + half <= tops[neighbour] - TOP_SPACE
-            x = min(x, tops[neighbour] - TOP_SPACE - plate.right,
-                    plates[neighbour].left - METAL_SPACE - side - PLATE)
-            assert x >= low and pad.right <= plates[neighbour].left - METAL_SPACE
-        x = kit.snap(x)
-        tops[leg] = min(x + plate.left, tap_x - half)
-        plates[leg] = mim(top, side, x, high_y) + pad
 
-        kit.via(top, "Metal1", "Metal5", head.x, head.y)
-        kit.rect(top, "Metal5", plates[leg].left, plates[leg].bottom, plates[leg].right, plates[leg].top)
+    def lead_range(leg):
+        tap_x, plate = ends[leg][0].center().x, top_plate(CAP_HIGH[leg])
+        return sorted(kit.snap(x) for x in (tap_x - half - plate.left, tap_x + half - plate.right))
+
+    def stack_x(leg, x):
+        """The bottom plate's via stack slides west along a wide last head to stay
+        under its own plate. Its Metal1 must still meet the 0.16 um drop below the
+        head, because a small gap there is a Metal1 notch."""
+        final = ends[leg][1]
+        centre = final.center().x
+        slide = min(max(0.0, final.width() - kit.PAD) / 2, kit.PAD / 2 + 0.08)
+        return kit.snap(max(centre - slide, min(centre, x + CAP_HIGH[leg] + PLATE - kit.PAD / 2)))
+
+    def edges(leg, x):
+        """West and east edges of a placed MIM's TopMetal1 with its lead, and of its
+        Metal5 with the via stack."""
+        side, tap_x, plate = CAP_HIGH[leg], ends[leg][0].center().x, top_plate(CAP_HIGH[leg])
+        stack = stack_x(leg, x)
+        return ((min(x + plate.left, tap_x - half), max(x + plate.right, tap_x + half)),
+                (min(x - PLATE, stack - kit.PAD / 2), max(x + side + PLATE, stack + kit.PAD / 2)))
+
+    def gap(west, x_west, east, x_east):
+        """Metal5 gap between neighbouring MIMs, None if they are too close."""
+        (_, top_west), (_, metal_west) = edges(west, x_west)
+        (top_east, _), (metal_east, _) = edges(east, x_east)
+        if kit.snap(top_east - top_west) < TOP_SPACE or kit.snap(metal_east - metal_west) < METAL_SPACE:
+            return None
+        return metal_east - metal_west
+
+    place_x = {}
+    for east, leg in zip([None] + SWITCHED[::-1], SWITCHED[::-1]):
+        side, plate = CAP_HIGH[leg], top_plate(CAP_HIGH[leg])
+        x = lead_range(leg)[1]
+        if east:
+            (top_edge, _), (metal_edge, _) = edges(east, place_x[east])
+            x = min(x, top_edge - TOP_SPACE - plate.right, metal_edge - METAL_SPACE - side - PLATE)
+        place_x[leg] = kit.snap(x)
+        assert place_x[leg] >= lead_range(leg)[0]
+        assert not east or gap(leg, place_x[leg], east, place_x[east])
+
+    for _ in range(4):
+        for number, leg in enumerate(SWITCHED):
+            neighbours = SWITCHED[max(number - 1, 0):number + 2]
+            low, high = lead_range(leg)
+            options = []
+            for step in range(int(round((high - low) / kit.GRID)) + 1):
+                x = kit.snap(low + step * kit.GRID)
+                trial = dict(place_x, **{leg: x})
+                gaps = [gap(west, trial[west], east, trial[east]) for west, east in zip(neighbours, neighbours[1:])]
+                if None not in gaps:
+                    options.append(((min(gaps), min(gaps) - max(gaps)), x))
+            place_x[leg] = max(options)[1]
+
+    for leg in SWITCHED:
+        side, (first, final) = CAP_HIGH[leg], ends[leg]
+        tap_x, plate, x = first.center().x, top_plate(side), place_x[leg]
+        mim(top, side, x, high_y)
+        _, (metal_west, metal_east) = edges(leg, x)
+        kit.via(top, "Metal1", "Metal5", stack_x(leg, x), final.center().y)
+        kit.rect(top, "Metal5", metal_west, high_y - PLATE, metal_east, high_y + side + PLATE)
         kit.via(top, "Metal2", "TopMetal1", tap_x, a_y)
         reach = plate.top if plate.width() < kit.TOP_PAD else plate.bottom + 0.5
         kit.rect(top, "TopMetal1", tap_x - half, a_y - half, tap_x + half, high_y + reach)
@@ -431,33 +475,42 @@ def draw():
     # LEG CAPACITORS, D SIDE
     # The rsil capacitors stand in a row over the east end of the rsil row, tops
     # level with the bodies' ends, on one Metal5 plate that is d and meets the east
-    # end of the d track. Each top plate is fed on Metal3 from its leg's rsil entry,
-    # with a jog east where the row has no room over the entry. The last one sits
-    # over the dummy and the tap strip.
+    # end of the d track. Going west from the block's east edge, each MIM sits as far
+    # east as the next one lets it, so the east one covers the dummy, the tap strip
+    # and the vss rail. Each top plate is fed on Metal3 from its leg's rsil entry,
+    # with a jog where the entry is not over the plate.
     sil_top = SIL_Y + SIL_L
     pad_y = sil_top + PLATE + METAL_SPACE + ISLAND + 0.05
     jog_y = (pad_y + SIL_STACK_Y) / 2
-    east, d_plates = None, []
-    for leg in sorted(SWITCHED, key=sil_entry.get):
+    east_top, d_plates, jogs = None, [], []
+    for leg in sorted(SWITCHED, key=sil_entry.get, reverse=True):
         side, entry = CAP_SIL[leg], sil_entry[leg]
         plate = top_plate(side)
-        pad_x = entry if east is None else max(entry, east + TOP_SPACE + half)
-        low, high = sorted((pad_x - half - plate.left, pad_x + half - plate.right))
-        x = low if east is None else max(low, east + TOP_SPACE - plate.left)
-        assert x <= high
+        x = rail + kit.PAD / 2 - side - PLATE
+        if east_top is not None:
+            x = min(x, east_top - TOP_SPACE - plate.right)
         x = kit.snap(x)
-        east = max(x + plate.right, pad_x + half)
+        low, high = sorted((x + plate.left + half, x + plate.right - half))
+        pad_x = kit.snap(min(max(entry, low), high))
+        if east_top is not None:
+            assert kit.snap(east_top - pad_x - half) >= TOP_SPACE
+        east_top = min(x + plate.left, pad_x - half)
         d_plates.append(mim(top, side, x, sil_top - side))
 
         kit.via(top, "Metal3", "TopMetal1", pad_x, pad_y)
         reach = plate.bottom if plate.width() < kit.TOP_PAD else plate.top - 0.5
         kit.rect(top, "TopMetal1", pad_x - half, sil_top - side + reach, pad_x + half, pad_y + half)
-        if pad_x == entry:
+        if abs(pad_x - entry) < 0.01:
             kit.wire(top, "Metal3", entry, SIL_STACK_Y, entry, pad_y)
         else:
             kit.wire(top, "Metal3", entry, SIL_STACK_Y, entry, jog_y)
             kit.wire(top, "Metal3", entry, jog_y, pad_x, jog_y)
             kit.wire(top, "Metal3", pad_x, jog_y, pad_x, pad_y)
+        jogs.append(sorted((entry, pad_x)))
+    jogs.sort()
+    assert all(west[1] + kit.WIRE + METAL_SPACE <= east[0] for west, east in zip(jogs, jogs[1:]))
+
+    d_plates.sort(key=lambda box: box.left)
     for left, right in zip(d_plates, d_plates[1:]):
         kit.rect(top, "Metal5", left.right, max(left.bottom, right.bottom), right.left, sil_top + PLATE)
     d_end = max(d_points)
