@@ -317,3 +317,73 @@ part in it, before any of it was built.
        at about 60 nA of 334 nA at slow_hot on the schematic.
      - row noise at slow_hot; noise_na at the hot crossings
        (runs/crossings.txt)
+
+Review of the built revision
+----------------------------
+
+The circuit that implements the revision (sizes, the departures from the plan
+and its schematic figures, in a change note) was read with the specification
+and the plan by one reviewer who had no part in it, by hand calculation, while
+the blocks were being redrawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - slow_hot, code 15 read 691 MHz on the schematic without wire loads, so
+       the extracted core would miss 700 MHz.
+     - blocks bandwidth
+     - Capacitors across each part of every switched leg, the fixed leg's
+       2 fF removed and cs2's zero at 1.2 pF (bandwidth attempts 7 to 9).
+       Moving gain from the array into cs2 gained 1% for 12 nA of noise and
+       was not kept.
+     - row bandwidth, extracted; runs/bandwidth.rst
+   * - 34
+     - The array alone gives 2.20 dB down at sf, 1.08 V, -40 C, because each
+       gate is about 30% of its leg there. A unit of 0.075 of the fixed leg
+       with code 9 as the untrimmed code would give 2.75 dB.
+     - blocks array_range_down
+     - None. The search starts from code 8 in the logic, the model and the
+       tester, and more rsil units would load d. The macro's trim_range row
+       holds at the four corners.
+     - row trim_range; own row array_range_down (open)
+   * - 35
+     - The held transimpedance read 69.19 dBohm at ff, 1.32 V, -40 C with
+       high resistors, because the search ended 0.25 dB over 68 and a held
+       code rises about 0.55 dB from 1.2 to 1.32 V.
+     - blocks zt_held
+     - The tester's threshold is 53.8 mV. The resistor load of the follower
+       and cs1's channel-length modulation remain the largest supply terms.
+     - own rows zt_held and zt_held_mismatch
+   * - 36
+     - ff, 1.08 V, 125 C with low resistors sits about 3 dB under 68 dBohm at
+       code 8, so code 15 leaves little above 67 dBohm.
+     - costs margin
+     - None beyond the threshold. The crossing run reports the found code and
+       the held value there.
+     - runs/crossings.rst; own row zt_held
+   * - 37
+     - Noise at the hot crossings was not reported; by scaling, tt, 1.2 V,
+       125 C would read 340 to 360 nA.
+     - costs margin
+     - The crossing run reports noise at every crossing. The booster's
+       current was not raised.
+     - runs/crossings.rst; row noise at slow_hot
+   * - 38
+     - Code 0 at slow_cold peaked by 0.80 dB with 63 degrees of phase margin,
+       and the fixed leg's 2 fF did nothing (its zero near 38 GHz).
+     - costs margin
+     - The leg capacitors damp the low codes; the 2 fF is gone.
+     - rows peaking and overshoot; phase_margin_deg of the trim bench
+   * - 39
+     - out sits 0.21 to 0.25 V above vss at slow_hot and near 0.15 V during
+       the test step, and the follower's current follows the supply.
+     - minor
+     - The follower is 100 um wide. out's level at rest and at the test
+       current is in the operating-point record.
+     - doc/operating_point.txt (level_out, out at 25 uA)

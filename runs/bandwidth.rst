@@ -137,3 +137,78 @@ interstage and trim_array from their layouts): found code, code 0 and code 15
 give 699, 969 and 423 MHz at typ, 509, 707 and 314 MHz at slow_hot, 699, 950
 and 387 MHz at slow_cold, and 675, 1245 and 531 MHz at fast_cold. The best
 figure of the row is therefore 314 MHz, extracted.
+
+Attempts after the drawn core's review
+--------------------------------------
+
+The review of the drawn core asked for 770 MHz on the extracted core at codes
+found, 0 and 15 at every corner. Attempts 7 and 8 were run on 2026-12-23 in
+scratch decks outside the project with the extracted netlists of the blocks
+as drawn at the time (the photodiode model and 150 fF load, the search
+emulated on the DC step with the tester's threshold of the time, 54.9 mV, AC
+and .noise at the found code and codes 0 and 15). Attempt 9 is the trim bench
+(``signoff sim signoff/atrgc13.toml trim --corner C --samples 0``) on the
+final extracted core.
+
+Bandwidth in MHz at the found code, code 0 and code 15, and input noise at the
+found code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - 7
+     - M4 into a degenerated NMOS sink (loop gain 13 to 21 dB), a gate
+       between each leg's rhigh and rsil parts, rhigh units of 3 um by
+       1.15 um, the output follower into an rsil load, cs2's zero at 0.7 pF,
+       R1 at 456 Ohm; the array's first redraw, rgc_input as landed
+     - code 9: 829, 1050, 618; 309 nA
+     - code 7: 671, 855, 516; 305 nA
+     - code 6: 843, 1035, 592; 261 nA
+     - code 13: 837, 1235, 729; 278 nA
+   * - 8
+     - attempt 7 with legs 2 and 1 in two narrow rhigh segments each, the
+       array's rhigh side redrawn in one compact group a leg beside its gate,
+       rgc_input redrawn
+     - code 9: 914, 1148, 710; 316 nA
+     - code 7: 769, 934, 596; 314 nA
+     - code 6: 944, 1136, 676; 268 nA
+     - code 13: 926, 1348, 836; 284 nA
+   * - 9
+     - attempt 8 with a capacitor across each part of every switched leg
+       (200 ps with that part's resistance), the fixed leg's 2 fF removed,
+       cs2's zero at 1.2 pF, the tester's threshold at 53.8 mV
+     - ATTEMPT9_TYP
+     - ATTEMPT9_SLOW_HOT
+     - ATTEMPT9_SLOW_COLD
+     - ATTEMPT9_FAST_COLD
+
+Attempts 7 and 8 peaked at code 0 and slow_cold by 1.18 and 1.09 dB, with
+15.9% and 14.9% overshoot, against 1.0 dB and 15%. In attempt 9 the leg
+capacitors damp the low codes, where the legs that carry them are on. At
+code 15 they tie each open leg's rsil to d above a few hundred MHz, so the
+leg's distributed RC no longer takes loop gain near the crossover. That
+allowed the larger zero in cs2. Ideal capacitors of 100, 160 and 200 ps in
+the extracted array of attempt 8 gave 648, 700 and 712 MHz at slow_hot,
+code 15, with cs2's zero at 0.7, 1.1 and 1.2 pF, and 0.47, 0.56 and 0.49 dB
+of peaking at code 0.
+
+Levers tried in scratch decks on the schematic at slow_hot, code 15 that were
+not kept:
+
+- M4 at 0.5 mA and 88 um (same density): +2%.
+- The array 1 dB lower and cs2 1 dB higher: +1%, with 335 nA at slow_hot and
+  358 nA at tt, 1.2 V, 125 C.
+- cs1 at half its size: +1%.
+- A PMOS cascode on M4 from an ideal bias: +18%, but the phase margin fell to
+  55 degrees and code 0 peaked by 1.4 dB.
+- One rhigh segment a leg: +0.6% against attempt 8, but the mismatch rows
+  failed (design notes, "Single rhigh segments failed the mismatch rows").
+
+The plan names a follower inside the loop as the next lever. It does not fit
+at 1.08 V (design notes, "The follower in the loop does not fit at 1.08 V").
