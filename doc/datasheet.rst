@@ -1,6 +1,12 @@
 atrgc13 datasheet
 =================
 
+This datasheet describes the design of commit 31fd917, with R4 as the
+inter-stage load, the gates at the d end of the trim legs and a mirrored
+output sink. Its figures and curves are from runs of that design, named at
+each. The design has since changed (README, "Results"), and this datasheet
+has not been redrawn for it yet.
+
 atrgc13 is a hard-macro optical front end for a pulsed time-of-flight receiver
 on IHP SG13G2. It takes the current of an off-chip photodiode at a
 regulated-cascode input, whose booster gate is coupled from the input through a

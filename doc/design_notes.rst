@@ -280,22 +280,26 @@ crossover. Three changes recovered most of it:
 
 - Legs 2 and 1 take their rhigh part as two narrow segments each instead of 16
   and 32 units (+6% at code 15).
-- Every switched leg has a cap_cmim across each of its two parts with 100 ps
+- Every switched leg has a cap_cmim across each of its two parts with 200 ps
   of time constant. An open leg's rsil is then tied to d above a few hundred
   MHz, and the legs that are on damp the loop at code 0, where it peaked
   (1.09 dB at slow_cold on the extracted core without them).
 - The fixed leg's 2 fF damping capacitor went, because its zero sat near
   38 GHz.
 
-Single rhigh segments failed the mismatch rows
-----------------------------------------------
-One rhigh segment a leg in place of its units gave the best bandwidth (0.6%
-more), but the largest step between codes read 0.80 dB and the smallest
-0.091 dB in 8 mismatch samples at typ. The kit's rhigh model draws its 5% sheet
-mismatch once a device, so only the number of units averages it. Units of
-1.5 um by 0.5 um were worse again (0.87 dB and a step of -0.21 dB). We kept
-units of 3 um by 1.15 um in the fixed leg and in legs 8 and 4, and only legs
-2 and 1 in narrow segments, which gave 0.575 dB and 0.109 dB.
+Mismatch rows compared sixteen arrays
+-------------------------------------
+The own trim_array bench built one array per code, so in a mismatch sample
+each step between codes compared two arrays with their own draws, and the
+largest step read 0.61 to 0.80 dB and the smallest down to 0.077 dB, depending
+on the draw (rhigh draws about 2.2% a device in this kit, whatever its size).
+On a die one array is switched, so a step depends only on the leg that
+changes. The bench now steps one array through the codes by a DC sweep of its
+bit lines, and 8 samples at typ give a largest step of 0.478 to 0.490 dB and a
+smallest of 0.269 to 0.275 dB. We chose between unit shapes with the old bench
+(one rhigh segment a leg, units of 1.5 um by 0.5 um, units of 3 um by 1.15 um)
+and kept the units of 3 um by 1.15 um in the fixed leg and legs 8 and 4, which
+cost under 1% of bandwidth against one segment a leg.
 
 Wider gates bought the array's range with bandwidth
 ---------------------------------------------------

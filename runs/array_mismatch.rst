@@ -56,3 +56,12 @@ segments go in with it, turned so that their width does not set the column
 pitch. The longer end contacts also lower the unit's resistance by about 0.25 dB
 and shift the rhigh and rsil balance, so the temperature coefficient must be
 checked again then.
+
+These attempts were measured with the bench as it then was, which built one
+array for each code, so that each step compared two arrays with their own
+mismatch draws. The bench now steps one array through the codes (design
+notes, "Mismatch rows compared sixteen arrays"). The redrawn array uses units
+of 3 um by 1.15 um in the fixed leg and legs 8 and 4, with 44% of each leg in
+rsil, and on the stepped bench the 8 samples at typ give a largest step of
+0.478 to 0.490 dB and a smallest of 0.269 to 0.275 dB (signoff sim of the
+trim_array bench in atrgc13_own on 2026-12-23).

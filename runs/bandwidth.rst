@@ -183,13 +183,18 @@ found code:
      - attempt 8 with a capacitor across each part of every switched leg
        (200 ps with that part's resistance), the fixed leg's 2 fF removed,
        cs2's zero at 1.2 pF, the tester's threshold at 53.8 mV
-     - ATTEMPT9_TYP
-     - ATTEMPT9_SLOW_HOT
-     - ATTEMPT9_SLOW_COLD
-     - ATTEMPT9_FAST_COLD
+     - code 9: 885, 912, 836; 310 nA
+     - code 6: 722, 750, 708; 311 nA
+     - code 6: 816, 848, 803; 247 nA
+     - code 13: 992, 1067, 960; 294 nA
 
-Attempts 7 and 8 peaked at code 0 and slow_cold by 1.18 and 1.09 dB, with
-15.9% and 14.9% overshoot, against 1.0 dB and 15%. In attempt 9 the leg
+Attempt 9 meets the row at every corner and code, with 708 MHz at slow_hot,
+code 15 as its least figure, but not the 770 MHz target at slow_hot. Its
+largest peaking is 0.49 dB and its largest overshoot 10.4% (slow_hot, code
+15), its phase margin 63.7 to 65.7 degrees at code 15 and 72.8 to 74.5 degrees
+at code 0, its loop gain 21.1 to 21.7 dB, and node a carries 273 to 287 fF at
+code 15 and 10 MHz. Attempts 7 and 8 peaked at code 0 and slow_cold by 1.18
+and 1.09 dB, with 15.9% and 14.9% overshoot, against 1.0 dB and 15%. In attempt 9 the leg
 capacitors damp the low codes, where the legs that carry them are on. At
 code 15 they tie each open leg's rsil to d above a few hundred MHz, so the
 leg's distributed RC no longer takes loop gain near the crossover. That
