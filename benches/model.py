@@ -132,7 +132,7 @@ Cload out 0 150f
 op
 let rest_level = v(out)
 print rest_level
-dc Vdrive D_LOW D_HIGH 10m
+dc Vdrive D_LOW D_STOP 5m
 meas dc out_low find v(out) at=D_LOW
 meas dc out_high find v(out) at=D_HIGH
 let post_gain_dc = abs(out_high - out_low)/10m
@@ -216,7 +216,10 @@ def inter_stage(vdd, a_level, source):
 
 
 def output_stages(d_level, drive_ohms):
-    values = {"D_LEVEL": d_level, "D_LOW": d_level - 5e-3, "D_HIGH": d_level + 5e-3, "R_DRIVE": drive_ohms}
+    # The sweep runs a step past D_HIGH, so that rounding in the sweep cannot
+    # leave D_HIGH outside the data.
+    values = {"D_LEVEL": d_level, "D_LOW": d_level - 5e-3, "D_HIGH": d_level + 5e-3, "D_STOP": d_level + 10e-3,
+              "R_DRIVE": drive_ohms}
     deck = block_deck("atrgc13 model, cs1, cs2 and buffer", OUTPUT_STAGES, values)
     names = ["rest_level", "post_gain_dc", "cs1_gain", "cs2_gain", "buffer_gain"]
     return read_values(run(deck, "model_output"), names)

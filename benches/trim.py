@@ -216,24 +216,28 @@ def opened_macro():
     return text.replace(array.group(0), "Xtrim a dt ")
 
 
-LOOP = """
+# The opened macro with its supply, photodiode, load and code. ARRAY_END is
+# the node that the array's d terminal goes to.
+OPENED = """
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref vdd iref 20u
 Cpd pd 0 0.5p
 Rpd pd in 50
 Cpad in 0 100f
-Xdut in out iref t0 t1 t2 t3 vdd vss a d dt atrgc13_open
+Xdut in out iref t0 t1 t2 t3 vdd vss a d ARRAY_END atrgc13_open
 Cload out 0 150f
-
-* BREAK AND INJECTION
-Vbreak d dt dc 0 ac 1
-Iinject 0 d dc 0 ac 0
 
 Vt0 t0 0 BIT0
 Vt1 t1 0 BIT1
 Vt2 t2 0 BIT2
 Vt3 t3 0 BIT3
+"""
+
+LOOP = OPENED.replace("ARRAY_END", "dt") + """
+* BREAK AND INJECTION
+Vbreak d dt dc 0 ac 1
+Iinject 0 d dc 0 ac 0
 
 .control
 ac dec 20 1e6 1e10
@@ -248,24 +252,11 @@ wrdata loop_current v(d) i(vbreak)
 
 # a and d are held at their own levels for AC through 1 F, so the sense
 # source sees a's capacitance with d at AC ground and M4's Miller gain gone.
-NODE = """
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Iref vdd iref 20u
-Cpd pd 0 0.5p
-Rpd pd in 50
-Cpad in 0 100f
-Xdut in out iref t0 t1 t2 t3 vdd vss a d d atrgc13_open
-Cload out 0 150f
+NODE = OPENED.replace("ARRAY_END", "d") + """
 Vsense sense 0 dc 0 ac 1
 Csense sense a 1
 Vhold hold 0 dc 0 ac 0
 Chold hold d 1
-
-Vt0 t0 0 BIT0
-Vt1 t1 0 BIT1
-Vt2 t2 0 BIT2
-Vt3 t3 0 BIT3
 
 .control
 ac lin 3 5e6 15e6
