@@ -298,7 +298,7 @@ part in it, before any of it was built.
        about 1 dB near 1.3 GHz.
      - blocks peaking and overshoot
      - Capacitors across each part of every switched leg damp the low codes.
-       cs2's zero is 0.7 pF, sized with them.
+       cs2's zero is 1.2 pF, sized with them.
      - rows peaking and overshoot at every corner and code; phase_margin_deg
        of the trim bench
    * - 31

@@ -2,7 +2,7 @@
 
 atrgc13 is a hard-macro optical front end for a pulsed time-of-flight receiver on IHP SG13G2. A regulated-cascode input takes the photodiode current at low impedance, a shunt-feedback inter-stage sets the transimpedance through a 4-bit trim array, and two common-source stages and a source follower drive the pulse into a 150 fF comparator input. The production trim forces two DC test currents, reads the output step and picks the code with a successive-approximation search written in SystemVerilog, which runs against the transistors in ngspice through d_cosim.
 
-Every block is transistors and the search runs in the loop. rgc_input, interstage and trim_array are drawn, and the main, trim, overload and model benches simulate their extracted netlists. A real-number model of the macro takes its parameters from runs of the blocks on their own and runs in Icarus and Verilator, and trim_search has a self-checking bench around the model, a reset test and a pass through the stock OpenROAD flow. The datasheet is [doc/datasheet.rst](doc/datasheet.rst). The trim array's legs mix rsil and rhigh, so a code held from a production trim at 27 C and 1.2 V reads 67.11 to 69.03 dBohm from -40 C to 125 C and 1.08 V to 1.32 V on the schematic (row zt_held of atrgc13_own, 12 corners and crossings), just over 69 dBohm at ff, 1.32 V, -40 C (CI run of commit 31fd917). The bandwidth row is not met. The table below gives what that CI run measured.
+Every block is transistors and the search runs in the loop. rgc_input, interstage and trim_array are drawn, and the main, trim, overload and model benches simulate their extracted netlists. A real-number model of the macro takes its parameters from runs of the blocks on their own and runs in Icarus and Verilator, and trim_search has a self-checking bench around the model, a reset test and a pass through the stock OpenROAD flow. In the CI run of commit dba9909 every binding row of the specification is met (atrgc13 ends in SIGNOFF PASS) and the stretch row on noise is not, with 708 MHz as the least bandwidth (slow_hot, code 15, extracted core). A code held from a production trim at 27 C and 1.2 V reads 67.16 to 68.71 dBohm from -40 C to 125 C and 1.08 V to 1.32 V on the schematic (row zt_held of atrgc13_own, 12 corners and crossings). One own row is open, the trim array's range down at the cold skewed corner (signoff/pending). The datasheet is [doc/datasheet.rst](doc/datasheet.rst); it still describes the design of commit 31fd917.
 
 ## Block diagram
 
@@ -33,60 +33,62 @@ The plan placed a follower (M3) inside the inter-stage loop. It was dropped, bec
 
 ## Results
 
-From the CI run of commit 31fd917 on 2026-12-23 in a clean clone beside the shared lock, with an empty HOME and a cleared environment (`.ci/run`, exit 0, 22 min 45 s wall and 133 CPU minutes on 8 cores). atrgc13 and atrgc13_own end in SIGNOFF OPEN, and interstage, rgc_input and trim_array in SIGNOFF PASS. In atrgc13 the drawn core (rgc_input, interstage, trim_array) is simulated from its extracted layout and the other blocks from their schematics with estimated wire loads ("extracted core" below). atrgc13_own simulates every block's schematic. Each value is the worst over the corners that the row names, and the mismatch rows take 8 fixed seeds at typ.
+From the CI run of commit dba9909 on 2026-12-23 in a clean clone beside the shared lock (`.ci/run` under `env -i` with PATH, PDK_ROOT, FLOW_HOME and CI=true kept and an empty HOME, exit 0, 16 min 35 s wall and 100 CPU minutes on 8 cores). atrgc13, interstage, rgc_input and trim_array end in SIGNOFF PASS, and atrgc13_own in SIGNOFF OPEN. In atrgc13 the drawn core (rgc_input, interstage, trim_array) is simulated from its extracted layout and the other blocks from their schematics with estimated wire loads ("extracted core" below). atrgc13_own simulates every block's schematic. Each value is the worst over the corners that the row names, and the mismatch rows take 8 fixed seeds at typ.
 
 | Row | Limit | Value | Corner | View | Run |
 |---|---|---|---|---|---|
-| pulse_typical | 44.8 to 56.3 mV | 51.23 mV | typ | extracted core | CI 31fd917, atrgc13 |
-| pulse | 44.8 to 56.3 mV | 53.06 mV | slow_hot | extracted core | CI 31fd917, atrgc13 |
-| startup | 10 us or less | 6.51 us | slow_cold | extracted core | CI 31fd917, atrgc13 |
-| power | 9.6 mW or less | 3.47 mW | typ | extracted core | CI 31fd917, atrgc13 |
-| zt_trimmed | 67 to 69 dBohm | 68.12 to 68.34 dBohm | all four | extracted core | CI 31fd917, atrgc13 |
-| zt_trimmed_mismatch | 67 to 69 dBohm | 68.04 to 68.40 dBohm | typ | extracted core | CI 31fd917, atrgc13 |
-| trim_range | 2.4 dB or more | 2.78 dB | fast_cold | extracted core | CI 31fd917, atrgc13 |
-| zt_untrimmed_spread | reported | 67.46 to 68.33 dBohm (mean less and plus 3 sigma) | typ | extracted core | CI 31fd917, atrgc13 |
-| bandwidth | 700 MHz or more | 314 MHz, **not met** | slow_hot, code 15 | extracted core | CI 31fd917, atrgc13 |
-| peaking | 1.0 dB or less | 0.29 dB | slow_cold | extracted core | CI 31fd917, atrgc13 |
-| overshoot | 15% or less | 7.7% | slow_cold | extracted core | CI 31fd917, atrgc13 |
-| noise | 350 nA or less | 281 nA | slow_hot | extracted core | CI 31fd917, atrgc13 |
-| noise_stretch | 250 nA or less | 281 nA, **not met** (stretch) | slow_hot | extracted core | CI 31fd917, atrgc13 |
-| overload_recovery | 10 ns or less (stretch) | 7.85 ns | slow_cold | extracted core | CI 31fd917, atrgc13 |
-| model_gain | 0.5 dB or less | 0.116 dB | fast_cold | model against extracted core | CI 31fd917, atrgc13 |
-| logic_bench | 0 failures | 0 failed checks over 188 dies | none (RTL and model) | model | CI 31fd917, atrgc13 |
-| logic_reset | 0 unknown outputs | 0 | none (RTL) | RTL in Icarus | CI 31fd917, atrgc13 |
-| flow_setup | 0 ns or more | 79.14 ns | slow and fast library corners, 5% derate | routed trim_search | CI 31fd917, atrgc13 |
-| flow_hold | 0 ns or more | 0.168 ns | slow and fast library corners, 5% derate | routed trim_search | CI 31fd917, atrgc13 |
-| flow_routing | 0 violations | 0 | none | routed trim_search | CI 31fd917, atrgc13 |
-| zt_held (own) | 67 to 69 dBohm | 67.11 to 69.03 dBohm, **not met** at ff, 1.32 V, -40 C, high resistors | 12 corners | schematic | CI 31fd917, atrgc13_own |
-| zt_held_mismatch (own) | 67 to 69 dBohm | 68.03 to 68.33 dBohm | typ | schematic | CI 31fd917, atrgc13_own |
-| m2_headroom, m2_headroom_test (own) | 50 mV or more | 62.1 mV, 62.6 mV at 25 uA | fs, 1.08 V, 125 C | schematic | CI 31fd917, atrgc13_own |
-| m4_headroom (own) | 50 mV or more | 181 mV | ff, 1.08 V, 125 C, low resistors | schematic | CI 31fd917, atrgc13_own |
-| bias_startup (own) | 2 us or less | 1.17 us | slow_hot | schematic | CI 31fd917, atrgc13_own |
-| bias_loop (own) | 10% or less | 2.4% | fast_cold | schematic | CI 31fd917, atrgc13_own |
-| offset (own) | 30 mV or less | 13.2 mV | typ | schematic | CI 31fd917, atrgc13_own |
-| array_range_up (own) | 2.4 dB or more | 2.50 dB | sf, 1.08 V, -40 C | schematic | CI 31fd917, atrgc13_own |
-| array_range_down (own) | 2.4 dB or more | 2.19 dB, **not met** | sf, 1.08 V, -40 C | schematic | CI 31fd917, atrgc13_own |
-| array_step, array_monotonic (own) | 0.6 dB or less, 0.1 dB or more | 0.507 dB, 0.242 dB | 12 corners | schematic | CI 31fd917, atrgc13_own |
-| array_step_mismatch, array_monotonic_mismatch (own) | 0.6 dB or less, 0.1 dB or more | 0.612 dB and 0.077 dB, **not met** | typ | schematic | CI 31fd917, atrgc13_own |
+| pulse_typical | 44.8 to 56.3 mV | 52.14 mV | typ | extracted core | CI dba9909, atrgc13 |
+| pulse | 44.8 to 56.3 mV | 51.30 to 53.53 mV | all four | extracted core | CI dba9909, atrgc13 |
+| startup | 10 us or less | 6.96 us | slow_cold | extracted core | CI dba9909, atrgc13 |
+| power | 9.6 mW or less | 3.23 mW | typ | extracted core | CI dba9909, atrgc13 |
+| zt_trimmed | 67 to 69 dBohm | 67.91 to 68.43 dBohm | all four | extracted core | CI dba9909, atrgc13 |
+| zt_trimmed_mismatch | 67 to 69 dBohm | 67.93 to 68.30 dBohm | typ | extracted core | CI dba9909, atrgc13 |
+| trim_range | 2.4 dB or more | 2.79 dB | slow_cold | extracted core | CI dba9909, atrgc13 |
+| zt_untrimmed_spread | reported | 67.13 to 68.32 dBohm (mean less and plus 3 sigma) | typ | extracted core | CI dba9909, atrgc13 |
+| bandwidth | 700 MHz or more | 708 MHz | slow_hot, code 15 | extracted core | CI dba9909, atrgc13 |
+| peaking | 1.0 dB or less | 0.49 dB | slow_hot, code 15 | extracted core | CI dba9909, atrgc13 |
+| overshoot | 15% or less | 10.4% | slow_hot, code 15 | extracted core | CI dba9909, atrgc13 |
+| noise | 350 nA or less | 311 nA | slow_hot | extracted core | CI dba9909, atrgc13 |
+| noise_stretch | 250 nA or less | 311 nA, **not met** (stretch) | slow_hot | extracted core | CI dba9909, atrgc13 |
+| overload_recovery | 10 ns or less (stretch) | 7.06 ns | slow_cold | extracted core | CI dba9909, atrgc13 |
+| model_gain | 0.5 dB or less | 0.27 dB | fast_cold | model against extracted core | CI dba9909, atrgc13 |
+| logic_bench | 0 failures | 0 | none (RTL and model) | model | CI dba9909, atrgc13 |
+| logic_reset | 0 unknown outputs | 0 | none (RTL) | RTL in Icarus | CI dba9909, atrgc13 |
+| flow_setup | 0 ns or more | 79.14 ns | slow and fast library corners, 5% derate | routed trim_search | CI dba9909, atrgc13 |
+| flow_hold | 0 ns or more | 0.168 ns | slow and fast library corners, 5% derate | routed trim_search | CI dba9909, atrgc13 |
+| flow_routing | 0 violations | 0 | none | routed trim_search | CI dba9909, atrgc13 |
+| zt_held (own) | 67 to 69 dBohm | 67.16 to 68.71 dBohm | 12 corners | schematic | CI dba9909, atrgc13_own |
+| zt_held_mismatch (own) | 67 to 69 dBohm | 67.96 to 68.29 dBohm | typ | schematic | CI dba9909, atrgc13_own |
+| m2_headroom, m2_headroom_test (own) | 50 mV or more | 63.9 mV, 60.8 mV at 25 uA | fs, 1.08 V, 125 C | schematic | CI dba9909, atrgc13_own |
+| m4_headroom, m4_headroom_test (own) | 50 mV or more | 176 mV, 202 mV at 25 uA | ff, 1.08 V, 125 C, low resistors | schematic | CI dba9909, atrgc13_own |
+| load_sink_headroom, load_sink_headroom_test (own) | 50 mV or more | 148 mV, 113 mV at 25 uA | slow_hot | schematic | CI dba9909, atrgc13_own |
+| input_sink_headroom, input_sink_headroom_test (own) | 50 mV or more | 63.4 mV, 73.5 mV at 25 uA | slow_cold | schematic | CI dba9909, atrgc13_own |
+| bias_startup (own) | 2 us or less | 1.17 us | slow_hot | schematic | CI dba9909, atrgc13_own |
+| bias_loop (own) | 10% or less | 2.4% | fast_cold | schematic | CI dba9909, atrgc13_own |
+| offset (own) | 30 mV or less | 13.1 mV | typ | schematic | CI dba9909, atrgc13_own |
+| array_range_up (own) | 2.4 dB or more | 2.52 dB | sf, 1.08 V, -40 C | schematic | CI dba9909, atrgc13_own |
+| array_range_down (own) | 2.4 dB or more | 2.20 dB, **not met** | sf, 1.08 V, -40 C | schematic | CI dba9909, atrgc13_own |
+| array_step, array_monotonic (own) | 0.6 dB or less, 0.1 dB or more | 0.505 dB, 0.244 dB | 12 corners | schematic | CI dba9909, atrgc13_own |
+| array_step_mismatch, array_monotonic_mismatch (own) | 0.6 dB or less, 0.1 dB or more | 0.490 dB, 0.269 dB | typ | schematic | CI dba9909, atrgc13_own |
 
-The bandwidth at the found code, code 0 and code 15 is 699, 969 and 423 MHz at typ, 509, 707 and 314 MHz at slow_hot, 699, 950 and 387 MHz at slow_cold, and 675, 1245 and 531 MHz at fast_cold. On the schematic the worst was 503 MHz (slow_hot, code 15, runs/bandwidth.rst), so the drawn core costs about 40% at code 15. The own configuration runs at the four corners, the skewed corners at -40 C and the crossings. What misses is listed in signoff/pending, and the crossing record is runs/crossings.rst.
+The bandwidth at the found code, code 0 and code 15 is 885, 912 and 836 MHz at typ, 722, 750 and 708 MHz at slow_hot, 816, 848 and 803 MHz at slow_cold, and 992, 1067 and 960 MHz at fast_cold (extracted core), against a design target of 770 MHz that slow_hot misses. The trim bench also prints, at codes 0 and 15, the inter-stage's loop gain at 10 MHz (21.1 to 21.7 dB), its phase margin (72.8 to 74.5 degrees at code 0, 63.7 to 65.7 degrees at code 15, against a 65 degree target) and the capacitance on a at 10 MHz (273 to 287 fF at code 15, against a 300 fF target). The main bench prints the pulse's settling to 1% of its flat top from the start of its falling edge: 2.32 ns at typ, 2.07 ns at slow_hot, 1.76 ns at slow_cold and 1.98 ns at fast_cold. The model's bandwidth reads 18 to 25% under the transistors' at typ and fast_cold (729 against 885 MHz at typ) and its noise 6 to 14% under, against a design target of 10% for both. The own configuration runs at the four corners, the skewed corners at -40 C and the crossings. What misses is listed in signoff/pending, the bandwidth attempts are in runs/bandwidth.rst, and the crossing record is runs/crossings.rst.
 
-The planted faults cs2_rs_to_vdd (circuit, row pulse_typical), buffer_sink_on_psrc (circuit, row model_gain), trial_bit_inverted (logic, row logic_bench) and fixed_leg_open (layout, LVS of trim_array) were each caught in that run. rb_to_vss and rb_to_vdd are kept as not caught (tests/faults/misses.rst).
+The planted faults cs2_rs_to_vdd (circuit, row pulse_typical), load_sink_on_nsnk (circuit, row model_gain), trial_bit_inverted (logic, row logic_bench) and fixed_joint_via (layout, LVS of trim_array) were each caught in that run. rb_to_vss and rb_to_vdd are kept as not caught (tests/faults/misses.rst).
 
-Some things are not judged by any row. bias, cs1, cs2 and out_buffer are not drawn, because the specification asks for the input stage, inter-stage and trim array only, and they carry estimated wire loads. atrgc13_own simulates the schematics of the drawn blocks, which carry none, because its rows are DC and 10 MHz figures and its op bench probes devices by their schematic names. Input noise at the hot crossings is recorded in runs/crossings.txt, and the design target of 330 nA is not met at every crossing there.
+Some things are not judged by any row. bias, cs1, cs2 and out_buffer are not drawn, because the specification asks for the input stage, inter-stage and trim array only, and they carry estimated wire loads. atrgc13_own simulates the schematics of the drawn blocks, which carry none, because its rows are DC and 10 MHz figures and its op bench probes devices by their schematic names. Input noise at the hot crossings is recorded in runs/crossings.rst: it is above the design target of 330 nA at four of them and reads 356 nA at tt, 1.2 V, 125 C on the schematic, where the specification's row (slow_hot only) does not apply.
 
 ## Layout
 
-rgc_input, interstage and trim_array are drawn from the kit's PCells by one KLayout script, layout/core.py, which writes build/{cell}.gds. Each block has its own analog configuration in signoff/, which runs KLayout DRC, Magic extraction and LVS, and then the rows of one bench on the extracted netlist at typ, slow_hot and fast_cold. The schematics of these three blocks no longer carry estimated wire loads. The models configuration atrgc13 names their layouts, so its main, trim, overload and model benches simulate the extracted core. The own configuration atrgc13_own simulates their schematics, because its rows are DC and 10 MHz figures and its op bench probes devices by their schematic names. The figures below are from the CI run of commit 31fd917.
+rgc_input, interstage and trim_array are drawn from the kit's PCells by one short KLayout script each (layout/rgc_input.py, layout/interstage.py, layout/trim_array.py), on shared primitives in layout/kit.py. layout/core.py runs the three and writes build/{cell}.gds. Each block is placed and wired by its own code, with the paths of a, d, in and g2 chosen for them. Each block has its own analog configuration in signoff/, which runs KLayout DRC, Magic extraction and LVS, and then the rows of one bench on the extracted netlist at typ, slow_hot and fast_cold. The models configuration atrgc13 names their layouts, so its main, trim, overload and model benches simulate the extracted core. The figures below are from the CI run of commit dba9909.
 
 | Block | Size (um) | Row | Limit | Worst, extracted | Corner |
 |---|---|---|---|---|---|
-| rgc_input | 113 x 125 | input impedance at 10 MHz | 130 ohm or less | 107.0 ohm | slow_hot |
-| interstage | 14 x 100 | open-loop gain from a to d at 10 MHz | 13 dB or more | 13.87 dB | slow_hot |
-| trim_array | 225 x 60 | largest step between adjacent codes | 0.6 dB or less | 0.499 dB | fast_cold |
-| trim_array | | smallest step between adjacent codes | 0.1 dB or more | 0.266 dB | slow_hot |
+| rgc_input | 123.5 x 53.4 | input impedance at 10 MHz | 130 ohm or less | 105.7 ohm | slow_hot |
+| interstage | 27.2 x 34.1 | open-loop gain from a to d at 10 MHz | 13 dB or more | 21.9 dB | fast_cold |
+| trim_array | 95.8 x 70.6 | largest step between adjacent codes | 0.6 dB or less | 0.505 dB | fast_cold |
+| trim_array | | smallest step between adjacent codes | 0.1 dB or more | 0.264 dB | slow_hot |
 
-The trim_array bench still prints the array's range up and down from code 8, which is not judged there (2.40 dB down at slow_hot, as on the schematic). The rgc_input bench holds its stand-in for vbst at 0.37 V of I1 R1, the bias block's level at typ. M1 and M2 share one row of 4 um fingers, interleaved in groups of 4 and 5 with dummies at both ends. Each node-a source unit has its degeneration resistor directly below it, in a row of rhigh strips with a shorted dummy at each end. The trim units sit in 65 columns, with the legs interleaved by the lowest set bit of the column number and dummies at both ends and in the middle. doc/core_layout.png shows the three blocks.
+The rgc_input bench holds its stand-in for vbst at 0.37 V of I1 R1. M1 and M2 share one row of 4 um fingers, interleaved in groups of 4 and 5 with dummies at both ends, with the in bus under the row, g2 along its top with R1 above it, and a on Metal3 over the row to the source units and the east port. In interstage M4 and the sink share one band below the filter capacitor, with d on one short bar under both. trim_array is drawn in two groups with the gates between them: the rhigh parts at a, one compact group a leg beside its gate, and the rsil strips at d, interleaved by the lowest set bit of the slot number with dummies at both ends and in the middle. No net on the a side of a gate runs beside a net on its d side outside the gates and the fixed leg's joint, and ptap strips run along both resistor groups. The leg capacitors lie over their own side's groups. doc/core_layout.png shows the three blocks.
 
 ## Use
 
@@ -95,9 +97,9 @@ make          # the main bench (power-up, trim search, 20 uA pulses) at typ
 make test     # own tests, then signoff run on each configuration in signoff/
 ```
 
-`make layout` draws the three blocks into build/, and `make layout-png` redraws doc/core_layout.png. `make crossings` runs every bench at the crossings of atrgc13_own and rewrites runs/crossings.txt (outside CI, about 10 minutes on 5 cores). `make op-record` rewrites the operating-point record. `make plots` redraws the datasheet's curves in doc/ from the extracted core (outside CI, about 7 minutes on 2 cores). It needs matplotlib, which was installed here from PyPI (package matplotlib). `make logic` runs the logic bench and the reset test, and `make flow` takes trim_search through the stock OpenROAD flow into build/flow/.
+`make layout` draws the three blocks into build/ (layout/core.py), and `make layout-png` redraws doc/core_layout.png. `make crossings` runs every bench at the crossings of atrgc13_own and rewrites runs/crossings.txt (outside CI, about 10 minutes on 5 cores). `make op-record` rewrites the operating-point record. `make plots` redraws the datasheet's curves in doc/ from the extracted core (outside CI, about 7 minutes on 2 cores). It needs matplotlib, which was installed here from PyPI (package matplotlib). `make logic` runs the logic bench and the reset test, and `make flow` takes trim_search through the stock OpenROAD flow into build/flow/.
 
-The project needs the sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off; today the runs end in SIGNOFF OPEN, because the items in signoff/pending are open. It also needs ngspice 45 with d_cosim, Icarus Verilog 13, Verilator 5, KLayout, OpenROAD-flow-scripts under `FLOW_HOME`, and the IHP SG13G2 kit under `PDK_ROOT`.
+The project needs the sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. In the CI run of commit dba9909 atrgc13 and the three drawn blocks end in SIGNOFF PASS, and atrgc13_own ends in SIGNOFF OPEN, because the item in signoff/pending is open. It also needs ngspice 45 with d_cosim, Icarus Verilog 13, Verilator 5, KLayout, OpenROAD-flow-scripts under `FLOW_HOME`, and the IHP SG13G2 kit under `PDK_ROOT`.
 
 ## Files
 
@@ -106,7 +108,7 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 - model/: the real-number model of the macro
 - benches/: main, trim, overload, op and bias benches, the tester shared by main and trim, the trim array's own deck, one deck for each drawn block, the model bench and its harness, the logic bench and reset test, the flow script, the curve generator and the crossing script
 - flow/: configuration and SDC of trim_search for the stock OpenROAD flow
-- layout/: the layout script of the drawn blocks and the generator of their picture
+- layout/: one layout script for each drawn block, their shared primitives, the script that runs them and the generator of their picture
 - tests/: unit tests of the trim, model and flow benches' measurements, the Icarus unit test and co-simulation deck of the search, and the planted faults
 - doc/: datasheet, design review, design notes, operating point and curves
 - runs/: the bandwidth attempts and the crossing record
