@@ -74,12 +74,16 @@ def loop_figures(frequencies, gains, at_hz=10e6):
         raise BenchError(f"loop gain: no point at {at_hz:g} Hz")
     if not abs(gains[0]) > 1:
         raise BenchError("loop gain: below unity at the start of the sweep")
+    # Phase followed point to point, so that a loop past -180 degrees reads a
+    # negative margin instead of wrapping to a large one.
+    phases = [cmath.phase(gains[0])]
     for k in range(1, len(gains)):
+        phases.append(phases[-1] + cmath.phase(gains[k] / gains[k - 1]))
         above, below = abs(gains[k - 1]), abs(gains[k])
         if above >= 1 > below:
             share = math.log(above) / math.log(above / below)
             crossover = frequencies[k - 1] * (frequencies[k] / frequencies[k - 1]) ** share
-            phase = cmath.phase(gains[k - 1] * (gains[k] / gains[k - 1]) ** share)
+            phase = phases[k - 1] + share * (phases[k] - phases[k - 1])
             return decibels(abs(gains[near])), crossover, 180 + math.degrees(phase)
     raise BenchError("loop gain: never falls through unity")
 

@@ -143,6 +143,13 @@ class LoopFigures(unittest.TestCase):
         self.assertAlmostEqual(two, 180 - 89.27 - 38.17, delta=0.5)
         self.assertLess(two, one - 30)
 
+    def test_margin_past_180_degrees_is_negative(self):
+        # three equal poles at 1 MHz with a gain of 1000: unity near 9.95 MHz, where
+        # they take 3 x 84.3 degrees, so the margin is about -73 degrees
+        _, crossover, margin = trim.loop_figures(*self.sweep(1000, [1e6, 1e6, 1e6]))
+        self.assertAlmostEqual(crossover / 1e6, 9.95, delta=0.1)
+        self.assertAlmostEqual(margin, 180 - 3 * math.degrees(math.atan(9.95)), delta=0.5)
+
     def test_never_below_unity_fails(self):
         with self.assertRaises(trim.BenchError):
             trim.loop_figures(*self.sweep(1e6, [1e6]))
