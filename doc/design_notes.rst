@@ -21,25 +21,26 @@ straight at signal nodes, and their noise grows with their current at the
 gm/I that the headroom allows. We ran both at 80 uA (8 units of 10 uA) with M2
 at 80 um, so M2 keeps about 1 uA/um, and the trim bench gave 281 nA at typ and
 275 nA at slow_hot. The third bandwidth attempt raised them
-to 100 uA and moved gain behind the array, and the trim bench now gives 331 nA
+to 100 uA and moved gain behind the array, and the trim bench then gave 331 nA
 at typ and 323 nA at slow_hot.
 
 Follower M3 inside the loop left M4 no headroom
 -----------------------------------------------
 M4's source-drain voltage was VSG4 - VGS3, a PMOS drop less an NMOS drop. With
 slow NMOS and fast PMOS at -40 C that leaves about 0.02 V. We dropped M3 and
-its sink. M4's drain now closes the loop through the trim array directly, with
-R4 holding d at a's level, so M4's margin is VSG4 less its own VSDSAT. The
-operating-point record shows 353 mV at typ and 395 mV
-with slow NMOS and fast PMOS. The block's ports lose nsnk.
+its sink. M4's drain closes the loop through the trim array directly, and d
+sits at a's level, so M4's margin is VSG4 less its own VSDSAT. With R4 as the
+load the operating-point record showed 353 mV at typ and 395 mV with slow NMOS
+and fast PMOS, and with the current sink that replaced R4 it shows 347 mV and
+387 mV.
 
 rsil trim array loaded node a with 270 fF
 -----------------------------------------
 The array needs about 55 kOhm of legs for its range. In rsil (7 aF per ohm at
 0.5 um width) that put 266 fF on node a and cut the bandwidth at code 8 from
 870 MHz to 650 MHz. We build the legs from rhigh units, which have about 200
-times less substrate capacitance per ohm. The switches now set the array's
-capacitance (about 75 fF on a and 125 fF on d with the gates as they are now). rhigh's wider spread (plus or minus 25%)
+times less substrate capacitance per ohm. The switches then set the array's
+capacitance (about 75 fF on a and 125 fF on d). rhigh's wider spread (plus or minus 25%)
 and negative temperature coefficient move the untrimmed value more; the search
 found code 1 at slow_cold and code 11 at slow_hot.
 
@@ -47,8 +48,9 @@ Damping capacitor cost bandwidth without a peak to damp
 -------------------------------------------------------
 A 30 fF cap_cmim across the fixed leg took the bandwidth at code 8 from 726 MHz
 to 613 MHz, and the loop showed no peaking at any code at typ without it. The
-damping cap is now the smallest cap_cmim (about 2 fF). Its value must be set
-again at fast_cold and code 0 once the bandwidth is closed.
+damping cap went to the smallest cap_cmim (about 2 fF). It was later removed,
+and capacitors across the switched legs damp the low codes instead ("Open legs
+still loaded a and d").
 
 Trim switches at slow_cold
 --------------------------
@@ -171,7 +173,7 @@ zt_held read 66.84 dBohm at slow_hot and slow_cold. M4's current is set by
 R4 and the level of a, which is vdd less VSG4, so it falls 17% from 1.2 V to
 1.08 V, and cs1 and cs2 follow it. We moved the tester's threshold from
 53.3 mV to 54.9 mV, which aims the trimmed value at 68.3 dBohm, and zt_held
-now reads 67.18 to 68.78 dBohm at the four corners. The margin at 1.08 V is
+then read 67.18 to 68.78 dBohm at the four corners. The margin at 1.08 V is
 small. A current sink in place of R4 (bandwidth attempt 6) halves the supply
 dependence at tt.
 
@@ -265,7 +267,7 @@ slow_hot out sat 0.21 to 0.25 V above vss and fell another 80 mV during the
 nsnk diode) need about 0.19 V, so the sink kept 24 mV at rest and -52 mV at
 the step. A mirror unit keeps the diode's VDSAT whatever its size. The
 follower now works into 1.3 kOhm of rsil to vss, which needs no headroom, and
-is 100 um wide so that out stays above 0.25 V. Its gain follows its current,
+is 100 um wide so that out stays above 0.25 V at rest. Its gain follows its current,
 which adds about 0.3 dB to the supply spread of a held code and costs 3% of
 bandwidth.
 
@@ -315,7 +317,8 @@ With the tester's threshold at 54.9 mV the held transimpedance read 67.50 to
 69.19 dBohm over the own configuration's twelve corners on the schematic,
 because the search now ends nearer its threshold (the DC step and the
 10 MHz value differ by 0.2 dB or less). The threshold is 53.8 mV, which gave
-67.20 to 68.84 dBohm.
+67.20 to 68.84 dBohm in scratch runs and 67.16 to 68.71 dBohm in the own
+configuration's row.
 
 The follower in the loop does not fit at 1.08 V
 -----------------------------------------------

@@ -242,7 +242,8 @@ faults and documents are taken up next, on the design these changes leave.
      - blocks bandwidth
      - The array is redrawn in two groups, rhigh at a and rsil at d, with the
        gates between and no a-side net beside a d-side net outside the gates
-       and the fixed leg's joint. Its impedance at code 15 falls 3% by 500 MHz.
+       and the fixed leg's joint. Its impedance at code 15 fell 3% by 500 MHz on
+       the redraw before the leg capacitors (a scratch deck of the extracted array).
      - LVS and the trim_array rows; the bandwidth row
    * - 26
      - About 250 fF of resistor body sat up to 210 um from the only four
@@ -313,8 +314,9 @@ part in it, before any of it was built.
      - The degenerated sink has about twice R4's noise power, so tt, 1.2 V,
        125 C would read about 358 nA.
      - blocks noise at a crossing
-     - The sink's gate is filtered at 0.8 MHz. The noise shares put the sink
-       at about 60 nA of 334 nA at slow_hot on the schematic.
+     - The sink's gate is filtered at 0.8 MHz. The noise shares of a scratch run
+       on the schematic during the design put the sink at about 60 nA of 334 nA
+       at slow_hot.
      - row noise at slow_hot; noise_na at the hot crossings
        (runs/crossings.txt)
 

@@ -2,14 +2,14 @@
 
 atrgc13 is a hard-macro optical front end for a pulsed time-of-flight receiver on IHP SG13G2. A regulated-cascode input takes the photodiode current at low impedance, a shunt-feedback inter-stage sets the transimpedance through a 4-bit trim array, and two common-source stages and a source follower drive the pulse into a 150 fF comparator input. The production trim forces two DC test currents, reads the output step and picks the code with a successive-approximation search written in SystemVerilog, which runs against the transistors in ngspice through d_cosim.
 
-Every block is transistors and the search runs in the loop. rgc_input, interstage and trim_array are drawn, and the main, trim, overload and model benches simulate their extracted netlists. A real-number model of the macro takes its parameters from runs of the blocks on their own and runs in Icarus and Verilator, and trim_search has a self-checking bench around the model, a reset test and a pass through the stock OpenROAD flow. In the CI run of commit dba9909 every binding row of the specification is met (atrgc13 ends in SIGNOFF PASS) and the stretch row on noise is not, with 708 MHz as the least bandwidth (slow_hot, code 15, extracted core). A code held from a production trim at 27 C and 1.2 V reads 67.16 to 68.71 dBohm from -40 C to 125 C and 1.08 V to 1.32 V on the schematic (row zt_held of atrgc13_own, 12 corners and crossings). One own row is open, the trim array's range down at the cold skewed corner (signoff/pending). The datasheet is [doc/datasheet.rst](doc/datasheet.rst); it still describes the design of commit 31fd917.
+Every block is transistors and the search runs in the loop. rgc_input, interstage and trim_array are drawn, and the main, trim, overload and model benches simulate their extracted netlists. A real-number model of the macro takes its parameters from runs of the blocks on their own and runs in Icarus and Verilator, and trim_search has a self-checking bench around the model, a reset test and a pass through the stock OpenROAD flow. In the CI run of commit dba9909 every binding row of the specification is met (atrgc13 ends in SIGNOFF PASS) and the stretch row on noise is not, with 708 MHz as the least bandwidth (slow_hot, code 15, extracted core). A code held from a production trim at 27 C and 1.2 V reads 67.16 to 68.71 dBohm from -40 C to 125 C and 1.08 V to 1.32 V on the schematic (row zt_held of atrgc13_own, 12 corners and crossings). One own row is open: the trim array alone has less than 2.4 dB of range down at three corners, 2.20 dB at least, with slow NMOS and fast PMOS at 1.08 V and -40 C (signoff/pending). The datasheet is [doc/datasheet.rst](doc/datasheet.rst); it still describes the design of commit 31fd917.
 
 ## Block diagram
 
 ```
                  iref (20 uA)
                      |
-                   bias ---- vbst, nsnk, psrc
+                   bias ---- vbst, nsnk, psrc, nload
                      |
  photodiode -- in -> rgc_input --a--> interstage --d--> cs1 --x--> cs2 --y--> out_buffer --> out (150 fF)
                                         |     ^
