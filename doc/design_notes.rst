@@ -318,7 +318,7 @@ With the tester's threshold at 54.9 mV the held transimpedance read 67.50 to
 because the search now ends nearer its threshold (the DC step and the
 10 MHz value differ by 0.2 dB or less). The threshold is 53.8 mV, which gave
 67.20 to 68.84 dBohm in scratch runs and 67.16 to 68.71 dBohm in the own
-configuration's row.
+configuration's row (CI run of commit e5e4b4f).
 
 The follower in the loop does not fit at 1.08 V
 -----------------------------------------------

@@ -148,7 +148,7 @@ as drawn at the time (the photodiode model and 150 fF load, the search
 emulated on the DC step with the tester's threshold of the time, 54.9 mV, AC
 and .noise at the found code and codes 0 and 15). Attempt 9 is the trim bench
 (``signoff sim signoff/atrgc13.toml trim --corner C --samples 0``) on the
-final extracted core, and the CI run of commit dba9909 gave the same figures.
+final extracted core, and the CI run of commit e5e4b4f gave the same figures.
 
 Bandwidth in MHz at the found code, code 0 and code 15, and input noise at the
 found code:

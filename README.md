@@ -2,7 +2,7 @@
 
 atrgc13 is a hard-macro optical front end for a pulsed time-of-flight receiver on IHP SG13G2. A regulated-cascode input takes the photodiode current at low impedance, a shunt-feedback inter-stage sets the transimpedance through a 4-bit trim array, and two common-source stages and a source follower drive the pulse into a 150 fF comparator input. The production trim forces two DC test currents, reads the output step and picks the code with a successive-approximation search written in SystemVerilog, which runs against the transistors in ngspice through d_cosim.
 
-Every block is transistors and the search runs in the loop. rgc_input, interstage and trim_array are drawn, and the main, trim, overload and model benches simulate their extracted netlists. A real-number model of the macro takes its parameters from runs of the blocks on their own and runs in Icarus and Verilator, and trim_search has a self-checking bench around the model, a reset test and a pass through the stock OpenROAD flow. In the CI run of commit dba9909 every binding row of the specification is met (atrgc13 ends in SIGNOFF PASS) and the stretch row on noise is not, with 708 MHz as the least bandwidth (slow_hot, code 15, extracted core). A code held from a production trim at 27 C and 1.2 V reads 67.16 to 68.71 dBohm from -40 C to 125 C and 1.08 V to 1.32 V on the schematic (row zt_held of atrgc13_own, 12 corners and crossings). One own row is open: the trim array alone has less than 2.4 dB of range down at three corners, 2.20 dB at least, with slow NMOS and fast PMOS at 1.08 V and -40 C (signoff/pending). The datasheet is [doc/datasheet.rst](doc/datasheet.rst); it still describes the design of commit 31fd917.
+Every block is transistors and the search runs in the loop. rgc_input, interstage and trim_array are drawn, and the main, trim, overload and model benches simulate their extracted netlists. A real-number model of the macro takes its parameters from runs of the blocks on their own and runs in Icarus and Verilator, and trim_search has a self-checking bench around the model, a reset test and a pass through the stock OpenROAD flow. In the CI run of commit e5e4b4f every binding row of the specification is met (atrgc13 ends in SIGNOFF PASS) and the stretch row on noise is not, with 708 MHz as the least bandwidth (slow_hot, code 15, extracted core). A code held from a production trim at 27 C and 1.2 V reads 67.16 to 68.71 dBohm from -40 C to 125 C and 1.08 V to 1.32 V on the schematic (row zt_held of atrgc13_own, 12 corners and crossings). One own row is open: the trim array alone has less than 2.4 dB of range down at three corners, 2.20 dB at least, with slow NMOS and fast PMOS at 1.08 V and -40 C (signoff/pending). The datasheet is [doc/datasheet.rst](doc/datasheet.rst); it still describes the design of commit 31fd917.
 
 ## Block diagram
 
@@ -33,43 +33,43 @@ The plan placed a follower (M3) inside the inter-stage loop. It was dropped, bec
 
 ## Results
 
-From the CI run of commit dba9909 on 2026-12-23 in a clean clone beside the shared lock (`.ci/run` under `env -i` with PATH, PDK_ROOT, FLOW_HOME and CI=true kept and an empty HOME, exit 0, 16 min 35 s wall and 100 CPU minutes on 8 cores). atrgc13, interstage, rgc_input and trim_array end in SIGNOFF PASS, and atrgc13_own in SIGNOFF OPEN. In atrgc13 the drawn core (rgc_input, interstage, trim_array) is simulated from its extracted layout and the other blocks from their schematics with estimated wire loads ("extracted core" below). atrgc13_own simulates every block's schematic. Each value is the worst over the corners that the row names, and the mismatch rows take 8 fixed seeds at typ.
+From the CI run of commit e5e4b4f on 2026-12-23 in a clean clone beside the shared lock (`.ci/run` under `env -i` with PATH, PDK_ROOT, FLOW_HOME and CI=true kept and an empty HOME, exit 0, 16 min 5 s wall and 97 CPU minutes on 8 cores). atrgc13, interstage, rgc_input and trim_array end in SIGNOFF PASS, and atrgc13_own in SIGNOFF OPEN. In atrgc13 the drawn core (rgc_input, interstage, trim_array) is simulated from its extracted layout and the other blocks from their schematics with estimated wire loads ("extracted core" below). atrgc13_own simulates every block's schematic. Each value is the worst over the corners that the row names, and the mismatch rows take 8 fixed seeds at typ.
 
 | Row | Limit | Value | Corner | View | Run |
 |---|---|---|---|---|---|
-| pulse_typical | 44.8 to 56.3 mV | 52.14 mV | typ | extracted core | CI dba9909, atrgc13 |
-| pulse | 44.8 to 56.3 mV | 51.30 to 53.53 mV | all four | extracted core | CI dba9909, atrgc13 |
-| startup | 10 us or less | 6.96 us | slow_cold | extracted core | CI dba9909, atrgc13 |
-| power | 9.6 mW or less | 3.23 mW | typ | extracted core | CI dba9909, atrgc13 |
-| zt_trimmed | 67 to 69 dBohm | 67.91 to 68.43 dBohm | all four | extracted core | CI dba9909, atrgc13 |
-| zt_trimmed_mismatch | 67 to 69 dBohm | 67.93 to 68.30 dBohm | typ | extracted core | CI dba9909, atrgc13 |
-| trim_range | 2.4 dB or more | 2.79 dB | slow_cold | extracted core | CI dba9909, atrgc13 |
-| zt_untrimmed_spread | reported | 67.13 to 68.32 dBohm (mean less and plus 3 sigma) | typ | extracted core | CI dba9909, atrgc13 |
-| bandwidth | 700 MHz or more | 708 MHz | slow_hot, code 15 | extracted core | CI dba9909, atrgc13 |
-| peaking | 1.0 dB or less | 0.49 dB | slow_hot, code 15 | extracted core | CI dba9909, atrgc13 |
-| overshoot | 15% or less | 10.4% | slow_hot, code 15 | extracted core | CI dba9909, atrgc13 |
-| noise | 350 nA or less | 311 nA | slow_hot | extracted core | CI dba9909, atrgc13 |
-| noise_stretch | 250 nA or less | 311 nA, **not met** (stretch) | slow_hot | extracted core | CI dba9909, atrgc13 |
-| overload_recovery | 10 ns or less (stretch) | 7.06 ns | slow_cold | extracted core | CI dba9909, atrgc13 |
-| model_gain | 0.5 dB or less | 0.27 dB | fast_cold | model against extracted core | CI dba9909, atrgc13 |
-| logic_bench | 0 failures | 0 | none (RTL and model) | model | CI dba9909, atrgc13 |
-| logic_reset | 0 unknown outputs | 0 | none (RTL) | RTL in Icarus | CI dba9909, atrgc13 |
-| flow_setup | 0 ns or more | 79.14 ns | slow and fast library corners, 5% derate | routed trim_search | CI dba9909, atrgc13 |
-| flow_hold | 0 ns or more | 0.168 ns | slow and fast library corners, 5% derate | routed trim_search | CI dba9909, atrgc13 |
-| flow_routing | 0 violations | 0 | none | routed trim_search | CI dba9909, atrgc13 |
-| zt_held (own) | 67 to 69 dBohm | 67.16 to 68.71 dBohm | 12 corners | schematic | CI dba9909, atrgc13_own |
-| zt_held_mismatch (own) | 67 to 69 dBohm | 67.96 to 68.29 dBohm | typ | schematic | CI dba9909, atrgc13_own |
-| m2_headroom, m2_headroom_test (own) | 50 mV or more | 63.9 mV, 60.8 mV at 25 uA | fs, 1.08 V, 125 C | schematic | CI dba9909, atrgc13_own |
-| m4_headroom, m4_headroom_test (own) | 50 mV or more | 176 mV, 202 mV at 25 uA | ff, 1.08 V, 125 C, low resistors | schematic | CI dba9909, atrgc13_own |
-| load_sink_headroom, load_sink_headroom_test (own) | 50 mV or more | 148 mV, 113 mV at 25 uA | slow_hot | schematic | CI dba9909, atrgc13_own |
-| input_sink_headroom, input_sink_headroom_test (own) | 50 mV or more | 63.4 mV, 73.5 mV at 25 uA | slow_cold | schematic | CI dba9909, atrgc13_own |
-| bias_startup (own) | 2 us or less | 1.17 us | slow_hot | schematic | CI dba9909, atrgc13_own |
-| bias_loop (own) | 10% or less | 2.4% | fast_cold | schematic | CI dba9909, atrgc13_own |
-| offset (own) | 30 mV or less | 13.1 mV | typ | schematic | CI dba9909, atrgc13_own |
-| array_range_up (own) | 2.4 dB or more | 2.52 dB | sf, 1.08 V, -40 C | schematic | CI dba9909, atrgc13_own |
-| array_range_down (own) | 2.4 dB or more | 2.20 dB, **not met** | sf, 1.08 V, -40 C | schematic | CI dba9909, atrgc13_own |
-| array_step, array_monotonic (own) | 0.6 dB or less, 0.1 dB or more | 0.505 dB, 0.244 dB | 12 corners | schematic | CI dba9909, atrgc13_own |
-| array_step_mismatch, array_monotonic_mismatch (own) | 0.6 dB or less, 0.1 dB or more | 0.490 dB, 0.269 dB | typ | schematic | CI dba9909, atrgc13_own |
+| pulse_typical | 44.8 to 56.3 mV | 52.14 mV | typ | extracted core | CI e5e4b4f, atrgc13 |
+| pulse | 44.8 to 56.3 mV | 51.30 to 53.53 mV | all four | extracted core | CI e5e4b4f, atrgc13 |
+| startup | 10 us or less | 6.96 us | slow_cold | extracted core | CI e5e4b4f, atrgc13 |
+| power | 9.6 mW or less | 3.23 mW | typ | extracted core | CI e5e4b4f, atrgc13 |
+| zt_trimmed | 67 to 69 dBohm | 67.91 to 68.43 dBohm | all four | extracted core | CI e5e4b4f, atrgc13 |
+| zt_trimmed_mismatch | 67 to 69 dBohm | 67.93 to 68.30 dBohm | typ | extracted core | CI e5e4b4f, atrgc13 |
+| trim_range | 2.4 dB or more | 2.79 dB | slow_cold | extracted core | CI e5e4b4f, atrgc13 |
+| zt_untrimmed_spread | reported | 67.13 to 68.32 dBohm (mean less and plus 3 sigma) | typ | extracted core | CI e5e4b4f, atrgc13 |
+| bandwidth | 700 MHz or more | 708 MHz | slow_hot, code 15 | extracted core | CI e5e4b4f, atrgc13 |
+| peaking | 1.0 dB or less | 0.49 dB | slow_hot, code 15 | extracted core | CI e5e4b4f, atrgc13 |
+| overshoot | 15% or less | 10.4% | slow_hot, code 15 | extracted core | CI e5e4b4f, atrgc13 |
+| noise | 350 nA or less | 311 nA | slow_hot | extracted core | CI e5e4b4f, atrgc13 |
+| noise_stretch | 250 nA or less | 311 nA, **not met** (stretch) | slow_hot | extracted core | CI e5e4b4f, atrgc13 |
+| overload_recovery | 10 ns or less (stretch) | 7.06 ns | slow_cold | extracted core | CI e5e4b4f, atrgc13 |
+| model_gain | 0.5 dB or less | 0.27 dB | fast_cold | model against extracted core | CI e5e4b4f, atrgc13 |
+| logic_bench | 0 failures | 0 | none (RTL and model) | model | CI e5e4b4f, atrgc13 |
+| logic_reset | 0 unknown outputs | 0 | none (RTL) | RTL in Icarus | CI e5e4b4f, atrgc13 |
+| flow_setup | 0 ns or more | 79.14 ns | slow and fast library corners, 5% derate | routed trim_search | CI e5e4b4f, atrgc13 |
+| flow_hold | 0 ns or more | 0.168 ns | slow and fast library corners, 5% derate | routed trim_search | CI e5e4b4f, atrgc13 |
+| flow_routing | 0 violations | 0 | none | routed trim_search | CI e5e4b4f, atrgc13 |
+| zt_held (own) | 67 to 69 dBohm | 67.16 to 68.71 dBohm | 12 corners | schematic | CI e5e4b4f, atrgc13_own |
+| zt_held_mismatch (own) | 67 to 69 dBohm | 67.96 to 68.29 dBohm | typ | schematic | CI e5e4b4f, atrgc13_own |
+| m2_headroom, m2_headroom_test (own) | 50 mV or more | 63.9 mV, 60.8 mV at 25 uA | fs, 1.08 V, 125 C | schematic | CI e5e4b4f, atrgc13_own |
+| m4_headroom, m4_headroom_test (own) | 50 mV or more | 176 mV, 202 mV at 25 uA | ff, 1.08 V, 125 C, low resistors | schematic | CI e5e4b4f, atrgc13_own |
+| load_sink_headroom, load_sink_headroom_test (own) | 50 mV or more | 148 mV, 113 mV at 25 uA | slow_hot | schematic | CI e5e4b4f, atrgc13_own |
+| input_sink_headroom, input_sink_headroom_test (own) | 50 mV or more | 63.4 mV, 73.5 mV at 25 uA | slow_cold | schematic | CI e5e4b4f, atrgc13_own |
+| bias_startup (own) | 2 us or less | 1.17 us | slow_hot | schematic | CI e5e4b4f, atrgc13_own |
+| bias_loop (own) | 10% or less | 2.4% | fast_cold | schematic | CI e5e4b4f, atrgc13_own |
+| offset (own) | 30 mV or less | 13.1 mV | typ | schematic | CI e5e4b4f, atrgc13_own |
+| array_range_up (own) | 2.4 dB or more | 2.52 dB | sf, 1.08 V, -40 C | schematic | CI e5e4b4f, atrgc13_own |
+| array_range_down (own) | 2.4 dB or more | 2.20 dB, **not met** | sf, 1.08 V, -40 C | schematic | CI e5e4b4f, atrgc13_own |
+| array_step, array_monotonic (own) | 0.6 dB or less, 0.1 dB or more | 0.505 dB, 0.244 dB | 12 corners | schematic | CI e5e4b4f, atrgc13_own |
+| array_step_mismatch, array_monotonic_mismatch (own) | 0.6 dB or less, 0.1 dB or more | 0.490 dB, 0.269 dB | typ | schematic | CI e5e4b4f, atrgc13_own |
 
 The bandwidth at the found code, code 0 and code 15 is 885, 912 and 836 MHz at typ, 722, 750 and 708 MHz at slow_hot, 816, 848 and 803 MHz at slow_cold, and 992, 1067 and 960 MHz at fast_cold (extracted core), against a design target of 770 MHz that slow_hot misses. The trim bench also prints, at codes 0 and 15, the inter-stage's loop gain at 10 MHz (21.1 to 21.7 dB), its phase margin (72.8 to 74.5 degrees at code 0, 63.7 to 65.7 degrees at code 15, against a 65 degree target) and the capacitance on a at 10 MHz (273 to 287 fF at code 15, against a 300 fF target). The main bench prints the pulse's settling to 1% of its flat top from the start of its falling edge: 2.32 ns at typ, 2.07 ns at slow_hot, 1.76 ns at slow_cold and 1.98 ns at fast_cold. The model's bandwidth reads 18 to 25% under the transistors' at typ and fast_cold (729 against 885 MHz at typ) and its noise 6 to 14% under, against a design target of 10% for both. The own configuration runs at the four corners, the skewed corners at -40 C and the crossings. What misses is listed in signoff/pending, the bandwidth attempts are in runs/bandwidth.rst, and the crossing record is runs/crossings.rst.
 
@@ -79,7 +79,7 @@ Some things are not judged by any row. bias, cs1, cs2 and out_buffer are not dra
 
 ## Layout
 
-rgc_input, interstage and trim_array are drawn from the kit's PCells by one short KLayout script each (layout/rgc_input.py, layout/interstage.py, layout/trim_array.py), on shared primitives in layout/kit.py. layout/core.py runs the three and writes build/{cell}.gds. Each block is placed and wired by its own code, with the paths of a, d, in and g2 chosen for them. Each block has its own analog configuration in signoff/, which runs KLayout DRC, Magic extraction and LVS, and then the rows of one bench on the extracted netlist at typ, slow_hot and fast_cold. The models configuration atrgc13 names their layouts, so its main, trim, overload and model benches simulate the extracted core. The figures below are from the CI run of commit dba9909.
+rgc_input, interstage and trim_array are drawn from the kit's PCells by one short KLayout script each (layout/rgc_input.py, layout/interstage.py, layout/trim_array.py), on shared primitives in layout/kit.py. layout/core.py runs the three and writes build/{cell}.gds. Each block is placed and wired by its own code, with the paths of a, d, in and g2 chosen for them. Each block has its own analog configuration in signoff/, which runs KLayout DRC, Magic extraction and LVS, and then the rows of one bench on the extracted netlist at typ, slow_hot and fast_cold. The models configuration atrgc13 names their layouts, so its main, trim, overload and model benches simulate the extracted core. The figures below are from the CI run of commit e5e4b4f.
 
 | Block | Size (um) | Row | Limit | Worst, extracted | Corner |
 |---|---|---|---|---|---|
@@ -99,7 +99,7 @@ make test     # own tests, then signoff run on each configuration in signoff/
 
 `make layout` draws the three blocks into build/ (layout/core.py), and `make layout-png` redraws doc/core_layout.png. `make crossings` runs every bench at the crossings of atrgc13_own and rewrites runs/crossings.txt (outside CI, about 10 minutes on 5 cores). `make op-record` rewrites the operating-point record. `make plots` redraws the datasheet's curves in doc/ from the extracted core (outside CI, about 7 minutes on 2 cores). It needs matplotlib, which was installed here from PyPI (package matplotlib). `make logic` runs the logic bench and the reset test, and `make flow` takes trim_search through the stock OpenROAD flow into build/flow/.
 
-The project needs the sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. In the CI run of commit dba9909 atrgc13 and the three drawn blocks end in SIGNOFF PASS, and atrgc13_own ends in SIGNOFF OPEN, because the item in signoff/pending is open. It also needs ngspice 45 with d_cosim, Icarus Verilog 13, Verilator 5, KLayout, OpenROAD-flow-scripts under `FLOW_HOME`, and the IHP SG13G2 kit under `PDK_ROOT`.
+The project needs the sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. In the CI run of commit e5e4b4f atrgc13 and the three drawn blocks end in SIGNOFF PASS, and atrgc13_own ends in SIGNOFF OPEN, because the item in signoff/pending is open. It also needs ngspice 45 with d_cosim, Icarus Verilog 13, Verilator 5, KLayout, OpenROAD-flow-scripts under `FLOW_HOME`, and the IHP SG13G2 kit under `PDK_ROOT`.
 
 ## Files
 
