@@ -16,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from trim import SEARCH, BenchError, code_from_bits, decibels, read_values  # noqa: E402
+from trim import BenchError, code_from_bits, decibels, place_image, read_values, search_body  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build/plots"
@@ -107,7 +107,8 @@ def set_code(code, vdd):
 def search(run, production=False):
     overrides = f".temp {PRODUCTION[0]:g}\n.param vdd={PRODUCTION[1]:g}\n" if production else ""
     name = "production_search" if production else "search"
-    deck = preamble(run, "atrgc13 trim search for the datasheet", overrides) + SEARCH.replace("ROOT", str(ROOT))
+    place_image(run["folder"])
+    deck = preamble(run, "atrgc13 trim search for the datasheet", overrides) + search_body()
     values = read_values(ngspice(deck, name, run["folder"]), ["finished_level", "bit3", "bit2", "bit1", "bit0"])
     if values["finished_level"] < 0.8:
         raise BenchError(f"{name} in {run['folder']}: the search did not finish")

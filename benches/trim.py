@@ -4,6 +4,7 @@ import cmath
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -135,7 +136,7 @@ Vss vss 0 0
 Biref vdd iref i=20u*min(1, v(vdd)/{vdd})
 .include ROOT/benches/frontend.inc
 .include ROOT/benches/tester.inc
-.model search d_cosim simulation="ivlng" sim_args=["ROOT/build/trim_search_cosim.vvp"]
+.model search d_cosim simulation="ivlng" sim_args=["COSIM_IMAGE"]
 
 .control
 save v(finished) v(c0) v(c1) v(c2) v(c3)
@@ -274,6 +275,22 @@ meas ac a_farads_high find farads at=300e6
 """
 
 
+# ngspice lowercases a .model line, paths included, so the search's image is
+# copied into the run folder under a lowercase name and given by that name.
+COSIM_IMAGE = "trim_search_cosim.vvp"
+
+
+def place_image(folder):
+    image = ROOT / "build" / COSIM_IMAGE
+    if not image.is_file():
+        raise BenchError(f"{image} is missing (make cosim)")
+    shutil.copyfile(image, Path(folder) / COSIM_IMAGE)
+
+
+def search_body():
+    return SEARCH.replace("ROOT", str(ROOT)).replace("COSIM_IMAGE", COSIM_IMAGE)
+
+
 def run(deck, name):
     folder = Path(os.environ["SIGNOFF_DIR"])
     path = folder / f"{name}.sp"
@@ -294,7 +311,8 @@ def with_code(deck, code):
 
 def search(production=False):
     name = "production_search" if production else "search"
-    deck = preamble("atrgc13 trim search", production) + SEARCH.replace("ROOT", str(ROOT))
+    place_image(os.environ["SIGNOFF_DIR"])
+    deck = preamble("atrgc13 trim search", production) + search_body()
     values = read_values(run(deck, name), ["finished_level", "bit3", "bit2", "bit1", "bit0"])
     if values["finished_level"] < 0.8:
         raise BenchError("the search did not finish")
