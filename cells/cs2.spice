@@ -1,8 +1,8 @@
 .subckt cs2 x y vdd vss
-XMn y x s vss sg13_lv_nmos w=16u l=0.13u ng=4 ; 0.43 mA from cs1's diode level
-XRs s vss vss rsil w=4u l=74u ; 130 Ohm degeneration, gain set mostly by resistor ratio
-XCs s vss cap_cmim w=28.3u l=28.3u ; 1.2 pF, zero near 1 GHz lifts the response where node d rolls off
-XRl vdd y vss rsil w=2u l=230u ; 800 Ohm load, y about 0.8 V
+XMn y x s vss sg13_lv_nmos w=20u l=0.13u ng=5 ; 0.43 mA from cs1's diode level
+XRs s vss vss rsil w=4u l=92.5u ; 162 Ohm, so the test step's swing at x barely moves the gain
+XCs s vss cap_cmim w=27.1u l=27.1u ; 1.1 pF, zero near 900 MHz lifts the response where node d rolls off
+XRl vdd y vss rsil w=2u l=156u ; 545 Ohm load, y about 0.95 V at typ
 XCw1 s vss cparasitic c=5f
 XCw2 y vss cparasitic c=8f ; to buffer gate
 .ends

@@ -16,10 +16,18 @@ XMcl vss g2 in vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; sinks about 1 mA of overloa
 * BIAS FILTERS
 * The out_buffer sink shares nsnk, so its output swing couples into the input sink
 * through the gate line. Each gate line is filtered locally to break that loop.
-XRfn nsnk nsf vss rhigh w=0.5u l=37u ; 100 kOhm
-XCfn nsf vss cap_cmim w=26u l=26u ; 1 pF, 1.6 MHz corner
-XRfp psrc psf vss rhigh w=0.5u l=37u ; 100 kOhm
-XCfp psf vdd cap_cmim w=26u l=26u ; 1 pF, 1.6 MHz corner
+* 400 kOhm, because the filter resistor's own noise reaches in through the sink
+* gates below the corner, and at 100 kOhm nsnk's gave 57 nA at 1.32 V, 125 C.
+XRfn1 nsnk nsf1 vss rhigh w=0.5u l=37u ; 100 kOhm a segment
+XRfn2 nsf1 nsf2 vss rhigh w=0.5u l=37u
+XRfn3 nsf2 nsf3 vss rhigh w=0.5u l=37u
+XRfn4 nsf3 nsf vss rhigh w=0.5u l=37u
+XCfn nsf vss cap_cmim w=26u l=26u ; 1 pF, 0.4 MHz corner
+XRfp1 psrc psf1 vss rhigh w=0.5u l=37u ; 100 kOhm a segment
+XRfp2 psf1 psf2 vss rhigh w=0.5u l=37u
+XRfp3 psf2 psf3 vss rhigh w=0.5u l=37u
+XRfp4 psf3 psf vss rhigh w=0.5u l=37u
+XCfp psf vdd cap_cmim w=26u l=26u ; 1 pF, 0.4 MHz corner
 
 * INPUT SINK, 10 UNITS
 XMs1 in nsf vss vss sg13_lv_nmos w=5u l=1u ng=1 ; 10 uA, 100 uA balances noise and input pole

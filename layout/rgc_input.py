@@ -16,6 +16,7 @@ R1_W, R1_L = 2, 130
 R1_SEGMENTS = 2
 RB_W, RB_L = 0.5, 28
 RF_W, RF_L = 0.5, 37
+RF_SEGMENTS, RF_PITCH = 4, 2.0
 CC_W, CC_L = 44, 44
 CF_W, CF_L = 26, 26
 
@@ -40,7 +41,7 @@ SINK_VSS_Y = SINK_Y - 1.3
 CAP_TOP = -10.1             # upper edge of the filter capacitors' Metal5
 TAP_Y = CAP_TOP + 0.9       # plate taps above the filter capacitors
 FILTER_Y = -39.5            # filter resistors under their capacitors
-PIN_Y = FILTER_Y - 1.2      # bias pins on the lower edge
+PIN_Y = FILTER_Y - (RF_SEGMENTS - 1) * RF_PITCH - 1.2  # bias pins on the lower edge
 
 
 def geometry(kind, finger, length, ng):
@@ -339,14 +340,21 @@ def draw():
     via(top, "Metal2", "Metal5", east_x, TAP_Y)
     wire(top, "Metal2", east_x, TAP_Y, east_x, RAIL_Y, 0.3)
 
+    # Four segments a filter, folded under the capacitor, east heads at the plate
+    # and at the pin.
     device = pcell("rhigh", w=RF_W, l=RF_L)
     reach = heads(device)[1].y
     for plate, bias in ((nsf_plate, "nsnk"), (psf_plate, "psrc")):
         end = plate.right - TOP_PAD / 2 - 0.2
-        first, second = heads(device, place(top, device, end - reach, FILTER_Y + RF_W / 2, rotation=270))
-        plate_tap(top, plate, second.x, FILTER_Y, "Metal1")
-        via(top, "Metal1", "Metal2", first.x, first.y)
-        wire(top, "Metal2", first.x, first.y, first.x, PIN_Y)
-        label(top, "Metal2", bias, first.x, PIN_Y)
+        segments = [heads(device, place(top, device, end - reach, FILTER_Y - k * RF_PITCH + RF_W / 2, rotation=270))
+                    for k in range(RF_SEGMENTS)]
+        plate_tap(top, plate, segments[0][1].x, FILTER_Y, "Metal1")
+        for k, (upper, lower) in enumerate(zip(segments, segments[1:])):
+            side = k % 2
+            wire(top, "Metal1", upper[side].x, upper[side].y, lower[side].x, lower[side].y, 0.3)
+        last = segments[-1][1]
+        via(top, "Metal1", "Metal2", last.x, last.y)
+        wire(top, "Metal2", last.x, last.y, last.x, PIN_Y)
+        label(top, "Metal2", bias, last.x, PIN_Y)
 
     return top

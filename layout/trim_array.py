@@ -3,11 +3,11 @@ import pya
 import kit
 
 # SIZES
-UNIT_W, UNIT_L = 3, 1.15        # rhigh part of a unit
+UNIT_W, UNIT_L = 2.28, 1.15     # rhigh part of a unit
 NARROW_W = 1
-NARROW_L = {"leg2": 3.08, "leg1": 6.27}  # each of the two segments
+NARROW_L = {"leg2": 4.13, "leg1": 8.35}  # each of the two segments
 UNITS = {"fixed": 2, "leg8": 4, "leg4": 8}
-SIL_W, SIL_L = 0.5, 33          # rsil part of a unit
+SIL_W, SIL_L = 0.5, 44.2        # rsil part of a unit
 ORDER = ["leg1", "leg2", "leg4", "leg8", "fixed"]  # by the lowest set bit of a slot index
 SWITCHED = ["leg8", "leg4", "leg2", "leg1"]
 BITS = {"leg8": "t3", "leg4": "t2", "leg2": "t1", "leg1": "t0"}
@@ -21,7 +21,7 @@ CAP_SIL = {"leg8": 8.44, "leg4": 5.95, "leg2": 4.195, "leg1": 2.95}      # legN_
 SLOT = 1.4              # rsil columns
 SLOTS = 64              # last index; both ends and the middle of the rsil row are dummies
 COLUMN = 2.8            # turned rhigh units side by side
-ROW = 3.85              # turned rhigh units stacked, 0.45 um between salicide blocks
+ROW = 3.85              # turned rhigh units stacked, 1.17 um between salicide blocks
 NARROW_PITCH = 1.85     # narrow segments side by side, the same gap
 UNIT_EDGE = 1.185       # implants beyond the middle of a turned unit
 NARROW_EDGE = 0.7       # salicide block beyond the middle of a narrow segment
@@ -42,8 +42,8 @@ ROW_GAP = {"nmos": 0.9, "pmos": 0.7}
 
 # HEIGHTS
 SIL_Y = 0.0                     # rsil bodies from here up
-SIL_STACK_Y = 37.5              # rsil inner ends change to Metal3 here
-DEVICE_Y = 48.4                 # bottom of every switch and inverter
+SIL_STACK_Y = 48.7              # rsil inner ends change to Metal3 here
+DEVICE_Y = 59.6                 # bottom of every switch and inverter
 A_GAP = 0.7                     # a track above the highest drain track
 
 
