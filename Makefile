@@ -16,8 +16,23 @@ test: test-own signoff
 test-own: test-rtl cosim-test
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
+# The configurations run side by side: atrgc13 on every core, the smaller
+# ones on two each, so that they fill the cores that atrgc13's long tail
+# leaves idle. Each log is printed whole once all have ended.
+SIDE_JOBS ?= 2
+
 signoff: cosim layout
-	@set -e; for config in $(CONFIGS); do echo "== $$config"; signoff run $$config; done
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    jobs=$$([ $$name = atrgc13 ] && nproc || echo $(SIDE_JOBS)); \
+	    (signoff run -j $$jobs $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== $$config"; cat build/logs/$$name.log; \
+	    [ "$$(cat build/logs/$$name.rc)" = 0 ] || status=1; \
+	done; exit $$status
 
 # Level table and saturation margins, recorded in doc/operating_point.txt.
 op-record:

@@ -17,7 +17,9 @@ Vt3 t3 0 {vdd}
 
 .control
 save v(out) v(in)
-tran 10p 1.05u
+* Steps of up to 100 ps let the quiet tail run in a minute; at typ the
+* recovery read 0.02 ns shorter than on a 10 ps grid.
+tran 10p 1.05u 0 100p
 meas tran rest avg v(out) from=40n to=50n
 meas tran in_peak_v max v(in) from=50n to=100n
 let out_error = abs(v(out) - rest)/rest

@@ -361,10 +361,17 @@ def mismatch_sample():
     return "_mismatch" in Path(os.environ["SIGNOFF_HEADER"]).read_text()
 
 
-def main():
+def held_only():
+    at_production = float(os.environ["SIGNOFF_TEMP"]) == 27 and float(os.environ["SIGNOFF_VDD"]) == 1.2
+    production = search(production=not at_production)
+    print(f"production_code = {production}")
+    print(f"zt_held_db = {decibels(held(production)):.4f}")
+
+
+def main(held_code=True):
     found = search()
     at_production = float(os.environ["SIGNOFF_TEMP"]) == 27 and float(os.environ["SIGNOFF_VDD"]) == 1.2
-    production = found if at_production else search(production=True)
+    production = found if at_production or not held_code else search(production=True)
     results = {code: linear(code) for code in sorted({found, 0, 8, 15})}
     zt_held = results[production]["zt_ohm"] if production in results else held(production)
     up, down = trim_range(results[0]["zt_ohm"], results[8]["zt_ohm"], results[15]["zt_ohm"])
@@ -379,8 +386,9 @@ def main():
         print(f"peaking_db = {results[code]['peaking_db']:.4f}")
         print(f"overshoot_pct = {results[code]['overshoot_pct']:.3f}")
     print(f"noise_na = {results[found]['noise_na']:.2f}")
-    print(f"production_code = {production}")
-    print(f"zt_held_db = {decibels(zt_held):.4f}")
+    if held_code:
+        print(f"production_code = {production}")
+        print(f"zt_held_db = {decibels(zt_held):.4f}")
     print(f"dc_step_error_db = {decibels(results[found]['dc_ohm'] / results[found]['zt_ohm']):.4f}")
 
     # Loop and node figures at the corners only, not in mismatch samples.
@@ -397,7 +405,14 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        # --no-held leaves out the production search and the held code, and
+        # --held-only runs nothing else.
+        if sys.argv[1:] == ["--held-only"]:
+            held_only()
+        elif sys.argv[1:] in ([], ["--no-held"]):
+            main(held_code=not sys.argv[1:])
+        else:
+            raise BenchError(f"unknown arguments {sys.argv[1:]}")
     except (BenchError, KeyError, OSError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         sys.exit(1)

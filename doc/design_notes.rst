@@ -328,3 +328,47 @@ first cut found. With an NMOS follower, M4 needs d about 0.25 V below a,
 which drives 100 to 180 uA (code dependent) through the array into M2's
 100 uA. A PMOS follower puts M4's drain a VSG below a, about -0.1 V at ss,
 1.08 V, -40 C. Neither was built.
+
+Noise over 350 nA at the top of the supply when hot
+---------------------------------------------------
+At tt, 1.32 V, 125 C the extracted core read 361 nA at the found code 8,
+against 342 nA at 1.2 V and code 9 (noise bench, runs/noise.rst). At one code
+the supply moved the noise by only 4%. The code moved, because the gain from d
+to out rose 1.2 dB at 10 MHz and 1.35 dB for the test step from 1.08 V to
+1.32 V: cs1's channel-length modulation raises its current and x, cs2's current
+follows x, and the follower's current follows out, which hangs from vdd through
+cs2's load. A gain after the array that holds over the supply would keep the
+code, but every way to hold it that we tried cost more than it gave (a sink
+under the follower added 46 nA of its own, a cascode on cs1 took 4% of the
+bandwidth at slow_hot, and a rail for cs2's load must sit below 1.08 V with its
+noise straight on y). We moved gain ahead of cs1 instead. cs1's gate held about
+10% of the bandwidth at slow_hot and code 15, so cs1 is half as wide and the
+array's units are a third larger, and cs2's load is lower in proportion. The
+input sink's and the node-a source's gate filters went from 100 kOhm to
+400 kOhm, because their resistors' noise reached in below the filter corner.
+
+The test step moved cs2's gain
+------------------------------
+With the array a third larger, the 20 uA test step swings x a third further,
+and cs2's gain at the upper test current read 7.5% above its gain at rest.
+The search then read a DC step 0.5 to 0.65 dB above the 10 MHz value and ended
+low (67.52 dBohm at fast_cold). cs2 now has 162 Ohm of degeneration at 20 um,
+which brings the difference to 0.4 dB or less, and its zero capacitor is
+1.1 pF to keep the peaking where it was.
+
+Codes with legs 2 and 1 both on peak most
+-----------------------------------------
+With legs 2 and 1 on (codes 0, 4, 8 and 12) the response peaks about 0.3 dB
+more than at the codes beside them, and the noise at the found code is then up
+to 4% higher. Those legs' rsil parts are distributed lines (leg 1's is about
+20 kOhm with 130 fF of body capacitance). Capacitors three times larger across
+the rsil parts of legs 2 and 1 damp it, at the cost of 3% of the bandwidth at
+slow_hot and code 15 (scratch runs on the extracted core), so the capacitors
+were kept at their size.
+
+Co-simulation path lowercased by ngspice
+----------------------------------------
+From a clone in a folder whose name has capitals, the trim bench's search never
+started: ngspice lowercases a .model line, so d_cosim looked for the image
+under a lowercased path. The trim bench and the curve generator now copy the
+image into their run folder and name it there without a path.
