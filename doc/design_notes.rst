@@ -346,6 +346,9 @@ noise straight on y). We moved gain ahead of cs1 instead. cs1's gate held about
 array's units are a third larger, and cs2's load is lower in proportion. The
 input sink's and the node-a source's gate filters went from 100 kOhm to
 400 kOhm, because their resistors' noise reached in below the filter corner.
+The larger units also raised the array's own range down at sf, 1.08 V, -40 C
+from 2.20 to 2.28 dB, because each gate is now a smaller share of its leg.
+The record is runs/noise.rst.
 
 The test step moved cs2's gain
 ------------------------------
@@ -372,3 +375,14 @@ From a clone in a folder whose name has capitals, the trim bench's search never
 started: ngspice lowercases a .model line, so d_cosim looked for the image
 under a lowercased path. The trim bench and the curve generator now copy the
 image into their run folder and name it there without a path.
+
+Model's post-array gain taken at a's level
+------------------------------------------
+After the noise round the model read 0.43 dB over the transistors at
+typ_hot_high, against a 0.5 dB row. The model bench drove cs1, cs2 and the
+follower at the level of d that the inter-stage and the array gave without the
+input stage, which is a's level. In the macro the input sink draws more than
+the node-a source at 1.32 V, the difference flows through the array, and d
+sits about 20 mV above a, which lowers cs1's current and cs2's gain. The level
+deck now holds the input stage, and the error is 0.10 dB or less at the five
+corners (signoff sim, model bench, commit 8b9e31b with the level deck changed).

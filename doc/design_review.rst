@@ -389,3 +389,73 @@ the blocks were being redrawn.
      - The follower is 100 um wide. out's level at rest and at the test
        current is in the operating-point record.
      - doc/operating_point.txt (level_out, out at 25 uA)
+
+Review of the closed bandwidth
+------------------------------
+
+The design that closed the bandwidth was measured by one reviewer who had no
+part in it at 125 C corners that the corners of the time did not hold, on the
+extracted core, and its plan for noise and for a second input was read again
+before anything was built. The findings on noise and on running the project:
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - Noise over the specification at the top of the supply when hot: 311 to
+       316 nA at 1.08 V, 342 nA at tt, 1.2 V, and 344 to 363 nA at 1.32 V,
+       while only slow_hot was held.
+     - blocks noise
+     - The corner typ_hot_high (tt, 1.32 V, 125 C) holds the noise row with
+       slow_hot. The cause was found by device (runs/noise.rst): the gain
+       after d rises 1.2 dB with the supply, so the search picks a lower code.
+       Gain was moved ahead of cs1 (array units a third larger, cs1 halved,
+       cs2 re-centred) and the input bias filters raised to 400 kOhm;
+       341 nA at typ_hot_high and 343 nA at most at the crossings.
+     - row noise at slow_hot and typ_hot_high; own row noise_hot_crossings of
+       atrgc13_hot
+   * - 41
+     - Cloned into a folder whose name has capitals, the trim bench's search
+       never started, because ngspice lowercased the image path in its .model
+       line, and seven rows read "not measured".
+     - blocks CI for a user
+     - The trim bench and the curve generator copy the image into their run
+       folder and name it without a path.
+     - tests/test_cosim_folder.py in make test, which also shows the old way
+       failing; CI run in a folder with capitals
+   * - 42
+     - Margins were thin where the rows were met: 708 MHz at slow_hot, code 15,
+       phase margin under 65 degrees at code 15, peaking 0.71 dB at ss,
+       1.32 V, 125 C, and a model that read 18% to 27% low in bandwidth.
+     - costs margin
+     - Noise first, without chasing 770 MHz. The bandwidth at slow_hot,
+       code 15, is 717 MHz and the phase margin at code 15 is 65.7 degrees or
+       more. The peaking at slow_hot is 0.81 dB, over its 0.7 dB target. The
+       model's bandwidth is left for the model's own round.
+     - rows bandwidth, peaking and overshoot at five corners; the trim bench's
+       phase_margin_deg; the model bench's bw_model_mhz and
+       bw_transistors_mhz
+   * - 43
+     - The levers that the plan named could not reach 320 nA: M4's density
+       takes M2's and the input sink's margin, its width loads a, and a larger
+       array costs bandwidth that slow_hot lacked.
+     - blocks the noise target
+     - Budget by device at each corner's found code. Holding the gain after
+       the array over the supply was tried in scratch decks (a sink under the
+       follower, a cascode on cs1, an ideal rail) and not built; cs1's gate
+       load on d paid for the larger array. 335 nA is missed by up to 8 nA at
+       1.32 V, and 320 nA is out of reach on this input stage.
+     - runs/noise.rst
+   * - 44
+     - A fast corner with best-case passives did not bound the hot noise: at
+       1.32 V and 125 C typical passives read 360 to 363 nA against 352 to
+       356 nA with best-case ones.
+     - would let the noise row pass while the part misses
+     - typ_hot_high has typical passives; ff at 1.32 V with typical passives
+       and ss and tt with best-case ones are crossings of atrgc13_hot.
+     - row noise at typ_hot_high; own row noise_hot_crossings

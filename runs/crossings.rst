@@ -2,7 +2,7 @@ Crossings
 =========
 
 Every bench ran once at the eight crossings of the own configuration
-(``make crossings``, benches/crossings.sh) on 2026-12-23 at commit 86bf4c5, on
+(``make crossings``, benches/crossings.sh) on 2026-12-23 at commit 8b9e31b, on
 the schematics. The configuration atrgc13_own simulates the drawn blocks from
 their schematics, which carry no wire loads, so the bandwidth and noise below
 are schematic figures. What signoff printed is in runs/crossings.txt.
@@ -23,86 +23,89 @@ specification's where it has one and the own configuration's otherwise.
      - noise (nA)
      - margins of M2, input sink, inter-stage sink (mV)
    * - sf, 1.08 V, -40 C
-     - 53.6
-     - 68.41, 68.02
-     - 2.59, 2.88
-     - 953
-     - 276
-     - 261, 78, 300
+     - 52.2
+     - 68.17, 67.77
+     - 2.61, 2.97
+     - 922
+     - 261
+     - 261, 78, 296
    * - fs, 1.08 V, -40 C
-     - 53.6
-     - 68.38, 67.49
-     - 2.90, 3.33
-     - 932
-     - 268
-     - 149, 117, 244
+     - 52.4
+     - 68.15, 67.70
+     - 2.82, 3.29
+     - 897
+     - 250
+     - 149, 117, 242
    * - sf, 1.08 V, 125 C
-     - 53.5
-     - 68.40, 67.51
-     - 2.97, 3.33
-     - 827
-     - 329
-     - 178, 125, 264
+     - 53.4
+     - 68.25, 67.38
+     - 2.85, 3.25
+     - 853
+     - 326
+     - 178, 125, 266
    * - fs, 1.08 V, 125 C
-     - 52.6
-     - 68.27, 67.38
-     - 2.97, 3.33
-     - 822
-     - 331
-     - 64, 161, 199
+     - 51.9
+     - 68.03, 67.59
+     - 2.84, 3.22
+     - 847
+     - 326
+     - 64, 161, 202
    * - ss, 1.08 V, 125 C, low resistors
-     - 50.8 (code 15, out of range)
-     - 67.93, 67.41
-     - 2.97, 3.26
-     - 862
-     - 336
+     - 51.2 (code 15, out of range)
+     - 67.89, 67.37
+     - 2.86, 3.22
+     - 875
+     - 326
      - 118, 87, 181
    * - ff, 1.08 V, 125 C, low resistors
-     - 52.6 (code 15, out of range)
-     - 68.20, 67.65
-     - 3.08, 3.42
-     - 873
-     - 340
-     - 137, 185, 316
+     - 51.8 (code 15, out of range)
+     - 67.94, 67.41
+     - 2.90, 3.28
+     - 882
+     - 329
+     - 137, 185, 319
    * - ff, 1.32 V, -40 C, high resistors
-     - 51.9
-     - 68.07, 68.71
-     - 2.75, 3.12
-     - 901
-     - 281
-     - 246, 342, 570
+     - 52.9
+     - 68.16, 68.49
+     - 2.65, 3.03
+     - 839
+     - 253
+     - 246, 342, 575
    * - tt, 1.2 V, 125 C
-     - 51.7
-     - 68.08, 68.08
-     - 2.95, 3.30
-     - 860
-     - 356
-     - 137, 242, 351
+     - 53.2
+     - 68.18, 68.18
+     - 2.81, 3.18
+     - 882
+     - 345
+     - 137, 242, 355
 
 Cases against the limits:
 
 - The pulse (44.8 to 56.3 mV), the trimmed and held transimpedance (67 to 69
-  dBohm), the macro's trim range (2.4 dB), peaking (0.48 dB at most),
-  overshoot (11.4% at most), start-up (5.0 us at most), the overload recovery
-  (3.8 to 5.7 ns) and every margin at rest and at the 25 uA test current (M2
-  61 mV at fs, 1.08 V, 125 C at the test current) hold at every crossing.
+  dBohm), the macro's trim range (2.4 dB), peaking (0.74 dB at most),
+  overshoot (12.8% at most, tt, 1.2 V, 125 C), start-up (5.1 us at most), the
+  overload recovery (3.9 to 5.8 ns) and every margin at rest and at the 25 uA
+  test current (M2 61 mV at fs, 1.08 V, 125 C at the test current) hold at
+  every crossing.
 - At ss and ff, 1.08 V, 125 C with low resistors the untrimmed value is 64.7
-  and 64.8 dBohm, so a search run at the crossing ends at code 15 and raises
-  out_of_range, although code 15 gives 67.93 and 68.20 dBohm. The production
-  search at 27 C and 1.2 V finds code 14 there, and the held code gives 67.41
-  and 67.65 dBohm.
-- The array alone gives 2.20 dB down at sf, -40 C and 2.33 dB at ss, 125 C
+  dBohm, so a search run at the crossing ends at code 15 and raises
+  out_of_range, although code 15 gives 67.89 and 67.94 dBohm. The production
+  search at 27 C and 1.2 V finds code 14 there, and the held code gives 67.37
+  and 67.41 dBohm.
+- The array alone gives 2.28 dB down at sf, -40 C and 2.39 dB at ss, 125 C
   with low resistors, against the own 2.4 dB. It is listed in signoff/pending.
 - The bandwidth holds 700 MHz at every code on the schematic. It is a row of
-  the extracted core only at the four corners.
-- Noise stays above the design target of 330 nA at four hot crossings, and
-  above the specification's 350 nA (a row at slow_hot only) at tt, 1.2 V,
-  125 C, with 356 nA.
+  the extracted core only at the five corners.
+- The noise here is on the schematic, which carries no wire loads in the drawn
+  blocks and so reads more bandwidth and more noise than the extracted core:
+  345 nA at tt, 1.2 V, 125 C against 326 nA extracted. The hot crossings are
+  rows of atrgc13_hot on the extracted core (runs/noise.rst).
 
 Mended cases that stay as rows of atrgc13_own: M2's margin at fs, 1.08 V,
 125 C (row m2_headroom and m2_headroom_test), the held transimpedance over
 temperature and supply (row zt_held, 69.03 dBohm at ff, 1.32 V, -40 C with
-high resistors before the tester's threshold moved, now 68.71 dBohm), and the
+high resistors before the tester's threshold moved, now 68.49 dBohm), and the
 inter-stage sink and the input sink at rest and at the test current (rows
 load_sink_headroom, load_sink_headroom_test, input_sink_headroom and
-input_sink_headroom_test).
+input_sink_headroom_test). Noise at the 125 C crossings, found over the
+specification at 1.32 V, stays as the rows noise_hot_crossings of atrgc13_hot.
