@@ -426,8 +426,8 @@ before anything was built. The findings on noise and on running the project:
      - blocks CI for a user
      - The trim bench and the curve generator copy the image into their run
        folder and name it without a path.
-     - tests/test_cosim_folder.py in make test, which also shows the old way
-       failing; CI run in a folder with capitals
+     - tests/test_cosim_folder.py in make test, which runs the search deck
+       from build/CosimFolderCase; CI run in a folder with capitals
    * - 42
      - Margins were thin where the rows were met: 708 MHz at slow_hot, code 15,
        phase margin under 65 degrees at code 15, peaking 0.71 dB at ss,

@@ -35,18 +35,16 @@ class SearchFromFolderWithCapitals(unittest.TestCase):
         FOLDER.mkdir(parents=True)
 
     def test_bench_image_starts(self):
+        # The way that failed gave the image by its absolute path, which ngspice
+        # lowercased. That case stalls ngspice instead of ending it, so it is
+        # not run here.
+        self.assertNotEqual(FOLDER.name, FOLDER.name.lower())
+        self.assertEqual(trim.COSIM_IMAGE, trim.COSIM_IMAGE.lower())
         trim.place_image(FOLDER)
         returncode, output = run_search(trim.COSIM_IMAGE)
         self.assertNotIn("Unable to open", output)
         self.assertEqual(returncode, 0, output[-2000:])
         self.assertRegex(output, r"(?m)^done = 1$")
-
-    def test_absolute_path_is_lowercased(self):
-        # The way that failed: ngspice lowercases the path and the search never starts.
-        shutil.copyfile(ROOT / "build" / trim.COSIM_IMAGE, FOLDER / "Image.vvp")
-        returncode, output = run_search(FOLDER / "Image.vvp")
-        self.assertIn("Unable to open", output)
-        self.assertNotEqual(returncode, 0)
 
 
 if __name__ == "__main__":
