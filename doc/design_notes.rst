@@ -385,4 +385,4 @@ input stage, which is a's level. In the macro the input sink draws more than
 the node-a source at 1.32 V, the difference flows through the array, and d
 sits about 20 mV above a, which lowers cs1's current and cs2's gain. The level
 deck now holds the input stage, and the error is 0.10 dB or less at the five
-corners (signoff sim, model bench, commit 8b9e31b with the level deck changed).
+corners (CI run of commit f4afac7).

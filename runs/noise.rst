@@ -182,7 +182,8 @@ filters at 400 kOhm.
 
 From ``signoff run signoff/atrgc13.toml`` (trim bench, five corners) and
 ``signoff run signoff/atrgc13_hot.toml`` (noise bench, six crossings) on
-commit 5ecd347, 2026-12-23:
+commit 5ecd347, 2026-12-23 (the CI run of commit f4afac7 gave the same
+figures):
 
 .. list-table::
    :header-rows: 1
