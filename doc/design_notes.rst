@@ -356,8 +356,9 @@ With the array a third larger, the 20 uA test step swings x a third further,
 and cs2's gain at the upper test current read 7.5% above its gain at rest.
 The search then read a DC step 0.5 to 0.65 dB above the 10 MHz value and ended
 low (67.52 dBohm at fast_cold). cs2 now has 162 Ohm of degeneration at 20 um,
-which brings the difference to 0.4 dB or less, and its zero capacitor is
-1.1 pF to keep the peaking where it was.
+and its zero capacitor is 1.1 pF to keep the peaking where it was. The
+difference is then 0.11 to 0.51 dB and the trimmed value 68.03 to 68.19 dBohm
+at the five corners (CI run of commit f4afac7).
 
 Codes with legs 2 and 1 both on peak most
 -----------------------------------------
