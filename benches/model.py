@@ -29,7 +29,6 @@ Iref vdd iref 20u
 # node-a source flows through the array and sets d apart from a.
 STAGE_LEVEL = SUPPLY + """
 Xbias iref vbst nsnk psrc nload vdd vss bias
-Cpad in 0 100f
 Xinput in a vbst nsnk psrc vdd vss rgc_input
 Xinter a d nload vdd vss interstage
 Xtrim a d t0 t1 t2 t3 vdd vss trim_array

@@ -361,19 +361,19 @@ def mismatch_sample():
     return "_mismatch" in Path(os.environ["SIGNOFF_HEADER"]).read_text()
 
 
+def at_production():
+    return float(os.environ["SIGNOFF_TEMP"]) == 27 and float(os.environ["SIGNOFF_VDD"]) == 1.2
+
+
 def held_only():
-    at_production = float(os.environ["SIGNOFF_TEMP"]) == 27 and float(os.environ["SIGNOFF_VDD"]) == 1.2
-    production = search(production=not at_production)
+    production = search(production=not at_production())
     print(f"production_code = {production}")
     print(f"zt_held_db = {decibels(held(production)):.4f}")
 
 
 def main(held_code=True):
     found = search()
-    at_production = float(os.environ["SIGNOFF_TEMP"]) == 27 and float(os.environ["SIGNOFF_VDD"]) == 1.2
-    production = found if at_production or not held_code else search(production=True)
     results = {code: linear(code) for code in sorted({found, 0, 8, 15})}
-    zt_held = results[production]["zt_ohm"] if production in results else held(production)
     up, down = trim_range(results[0]["zt_ohm"], results[8]["zt_ohm"], results[15]["zt_ohm"])
 
     print(f"code = {found}")
@@ -387,6 +387,8 @@ def main(held_code=True):
         print(f"overshoot_pct = {results[code]['overshoot_pct']:.3f}")
     print(f"noise_na = {results[found]['noise_na']:.2f}")
     if held_code:
+        production = found if at_production() else search(production=True)
+        zt_held = results[production]["zt_ohm"] if production in results else held(production)
         print(f"production_code = {production}")
         print(f"zt_held_db = {decibels(zt_held):.4f}")
     print(f"dc_step_error_db = {decibels(results[found]['dc_ohm'] / results[found]['zt_ohm']):.4f}")

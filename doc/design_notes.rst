@@ -9,9 +9,11 @@ Shared bias line closed a loop from output to input
 The first chain peaked by 1 dB near 250 MHz although the input stage and the
 inter-stage were each flat on their own. The output buffer's sink and the input
 sink hung on one nsnk gate line, so the output swing reached the input sink
-through the sink gates' overlap capacitance. We filter nsnk and psrc locally
-(100 kOhm rhigh and 1 pF cap_cmim) in rgc_input and out_buffer. The chain is
-now flat to within 0.1 dB up to the 3 dB point.
+through the sink gates' overlap capacitance. We filtered nsnk and psrc locally
+(100 kOhm rhigh and 1 pF cap_cmim) in rgc_input and out_buffer, and the chain
+was then flat to within 0.1 dB up to the 3 dB point. The follower has since
+lost its sink, and rgc_input's filters are 400 kOhm (below, "Noise over
+350 nA at the top of the supply when hot").
 
 Input sink and node-a source dominated the noise
 ------------------------------------------------
@@ -283,8 +285,8 @@ crossover. Three changes recovered most of it:
 - Legs 2 and 1 take their rhigh part as two narrow segments each instead of 16
   and 32 units (+6% at code 15).
 - Every switched leg has a cap_cmim across each of its two parts with 200 ps
-  of time constant. An open leg's rsil is then tied to d above a few hundred
-  MHz, and the legs that are on damp the loop at code 0, where it peaked
+  of time constant (265 ps since the units grew by a third). An open leg's
+  rsil is then tied to d above a few hundred MHz, and the legs that are on damp the loop at code 0, where it peaked
   (1.09 dB at slow_cold on the extracted core without them).
 - The fixed leg's 2 fF damping capacitor went, because its zero sat near
   38 GHz.
@@ -301,14 +303,15 @@ bit lines, and 8 samples at typ give a largest step of 0.478 to 0.490 dB and a
 smallest of 0.269 to 0.275 dB. We chose between unit shapes with the old bench
 (one rhigh segment a leg, units of 1.5 um by 0.5 um, units of 3 um by 1.15 um)
 and kept the units of 3 um by 1.15 um in the fixed leg and legs 8 and 4, which
-cost under 1% of bandwidth against one segment a leg.
+cost under 1% of bandwidth against one segment a leg. The units are now 2.28 um
+by 1.15 um, a third more resistance at the same length.
 
 Wider gates bought the array's range with bandwidth
 ---------------------------------------------------
-With slow NMOS and fast PMOS at 1.08 V and -40 C the array alone gives
-2.20 dB down from code 8. NMOS gates 1.5 times and PMOS gates 3 times as wide
-gave 2.42 dB, but their inner junctions hang on a through each open leg's
-rhigh part and cost 13% of the bandwidth at slow_hot, code 15. The gates keep
+With slow NMOS and fast PMOS at 1.08 V and -40 C the array alone gave
+2.20 dB down from code 8 (2.28 dB since the units grew). NMOS gates 1.5 times
+and PMOS gates 3 times as wide gave 2.42 dB, but their inner junctions hang on
+a through each open leg's rhigh part and cost 13% of the bandwidth at slow_hot, code 15. The gates keep
 their size, and the own row array_range_down stays open.
 
 A held code read 69.2 dBohm at ff, 1.32 V, -40 C

@@ -342,6 +342,7 @@ def draw():
 
     # Four segments a filter, folded under the capacitor, east heads at the plate
     # and at the pin.
+    assert RF_SEGMENTS % 2 == 0, "an even number of segments ends on the east head"
     device = pcell("rhigh", w=RF_W, l=RF_L)
     reach = heads(device)[1].y
     for plate, bias in ((nsf_plate, "nsnk"), (psf_plate, "psrc")):
