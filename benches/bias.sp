@@ -53,16 +53,6 @@ meas tran startup when settle_error=0.01 cross=last from=0 to=5.9u
 let startup_us = startup*1e6
 echo "startup_us = $&startup_us"
 
-meas tran vbst_rest avg v(vbst) from=7.5u to=8u
-meas tran vbst_settled avg v(vbst) from=27.5u to=28u
-meas tran vbst_peak max v(vbst) from=8u to=28u
-let loop_step_mv = 1e3*(vbst_settled - vbst_rest)
-let loop_overshoot_pct = 100*max(vbst_peak - vbst_settled, 0)/(vbst_settled - vbst_rest)
-let level_90 = vbst_rest + 0.9*(vbst_settled - vbst_rest)
-meas tran loop_settle when v(vbst)=level_90 rise=1 from=8u to=28u
-let loop_settle_us = loop_settle*1e6 - 8
-echo "loop_step_mv = $&loop_step_mv"
-echo "loop_overshoot_pct = $&loop_overshoot_pct"
-echo "loop_settle_us = $&loop_settle_us"
+.include bias_measure.inc
 .endc
 .end

@@ -20,14 +20,8 @@ save v(out) v(in)
 * Steps of up to 100 ps let the quiet tail run in a minute; at typ the
 * recovery read 0.02 ns shorter than on a 10 ps grid.
 tran 10p 1.05u 0 100p
-meas tran rest avg v(out) from=40n to=50n
+.include overload_measure.inc
 meas tran in_peak_v max v(in) from=50n to=100n
-let out_error = abs(v(out) - rest)/rest
-let after_ns = time*1e9 - 52
-meas tran recovery_ns find after_ns when out_error=0.01 cross=last from=52n to=1.05u
-meas tran error_10ns find out_error at=62n
-let error_at_10ns_pct = error_10ns*100
-echo "error_at_10ns_pct = $&error_at_10ns_pct"
 echo "in_peak_v = $&in_peak_v"
 .endc
 .end

@@ -105,14 +105,40 @@ def read_sweep(path):
     return frequencies, first, second
 
 
+def logic_level(level):
+    """A level of 0 to 1 read as a bit; a level near mid-rail is an error."""
+    if 0.2 < level < 0.8 or not -0.1 < level < 1.1:
+        raise BenchError(f"level {level} is not a logic level")
+    return level > 0.5
+
+
 def code_from_bits(levels):
-    """Code from the four bit levels (MSB first, 0 to 1 each); a level near mid-rail is an error."""
+    """Code from the four bit levels, MSB first."""
     code = 0
     for level in levels:
-        if 0.2 < level < 0.8 or not -0.1 < level < 1.1:
-            raise BenchError(f"bit level {level} is not a logic level")
-        code = 2 * code + (level > 0.5)
+        code = 2 * code + logic_level(level)
     return code
+
+
+RESPONSE_NAMES = ["zt_midband", "bw_hz", "zt_highest", "rest", "plateau", "lowest", "highest"]
+
+
+def response(values):
+    """Bandwidth, peaking and overshoot from the values that benches/trim_measure.inc prints."""
+    extreme = values["highest"] if values["plateau"] > values["rest"] else values["lowest"]
+    return {
+        "bw_mhz": values["bw_hz"] / 1e6,
+        "peaking_db": peaking(values["zt_midband"], values["zt_highest"]),
+        "overshoot_pct": overshoot(values["rest"], values["plateau"], extreme),
+    }
+
+
+def trimmed_line(zt_ohm, rejected):
+    """The zt_trimmed_db line, or None with the reason on stderr when the search rejected the part."""
+    if rejected:
+        print("trim bench: zt_trimmed_db is left out, because the search rejected the part", file=sys.stderr)
+        return None
+    return f"zt_trimmed_db = {decibels(zt_ohm):.4f}"
 
 
 # DECKS
@@ -139,9 +165,10 @@ Biref vdd iref i=20u*min(1, v(vdd)/{vdd})
 .model search d_cosim simulation="ivlng" sim_args=["COSIM_IMAGE"]
 
 .control
-save v(finished) v(c0) v(c1) v(c2) v(c3)
+save v(finished) v(rejected) v(c0) v(c1) v(c2) v(c3)
 tran 1n 29.5u
 meas tran finished_level find v(finished) at=29.4u
+meas tran rejected_level find v(rejected) at=29.4u
 meas tran bit3 find v(c3) at=29.4u
 meas tran bit2 find v(c2) at=29.4u
 meas tran bit1 find v(c1) at=29.4u
@@ -190,20 +217,11 @@ dc Itest 5u 25u 20u
 meas dc out_low find v(out) at=5u
 meas dc out_high find v(out) at=25u
 alter Itest dc=0
-ac dec 40 1e6 1e10
-let zt = mag(v(out))
-meas ac zt_midband find zt at=10e6
-let corner_level = zt_midband/sqrt(2)
-meas ac bw_hz when zt=corner_level fall=1 from=10e6
-meas ac zt_highest max zt from=10e6 to=10e9
+RESPONSE
 noise v(out) Itest dec 20 1e6 2e9
 setplot noise2
 let output_noise = onoise_total
 print output_noise
-tran 5p 30n
-meas tran rest avg v(out) from=3n to=5n
-meas tran plateau avg v(out) from=20n to=25n
-meas tran extreme min v(out) from=5n to=25n
 .endc
 .end
 """
@@ -291,6 +309,13 @@ def search_body():
     return SEARCH.replace("ROOT", str(ROOT)).replace("COSIM_IMAGE", COSIM_IMAGE)
 
 
+# The response lines are spliced in from the file that the known-answer decks
+# in tests/cases include, so both run exactly the same lines.
+def linear_body():
+    lines = (ROOT / "benches/trim_measure.inc").read_text()
+    return LINEAR.replace("ROOT", str(ROOT)).replace("RESPONSE\n", lines)
+
+
 def run(deck, name):
     folder = Path(os.environ["SIGNOFF_DIR"])
     path = folder / f"{name}.sp"
@@ -309,14 +334,19 @@ def with_code(deck, code):
     return deck
 
 
-def search(production=False):
+def search_result(production=False):
+    """The found code, and whether the search rejected the part as out of range."""
     name = "production_search" if production else "search"
     place_image(os.environ["SIGNOFF_DIR"])
     deck = preamble("atrgc13 trim search", production) + search_body()
-    values = read_values(run(deck, name), ["finished_level", "bit3", "bit2", "bit1", "bit0"])
+    values = read_values(run(deck, name), ["finished_level", "rejected_level", "bit3", "bit2", "bit1", "bit0"])
     if values["finished_level"] < 0.8:
         raise BenchError("the search did not finish")
-    return code_from_bits([values[f"bit{bit}"] for bit in (3, 2, 1, 0)])
+    return code_from_bits([values[f"bit{bit}"] for bit in (3, 2, 1, 0)]), logic_level(values["rejected_level"])
+
+
+def search(production=False):
+    return search_result(production)[0]
 
 
 def held(code):
@@ -325,15 +355,12 @@ def held(code):
 
 
 def linear(code):
-    deck = with_code(preamble(f"atrgc13 at code {code}") + LINEAR.replace("ROOT", str(ROOT)), code)
-    names = ["out_low", "out_high", "zt_midband", "bw_hz", "zt_highest", "output_noise", "rest", "plateau", "extreme"]
-    values = read_values(run(deck, f"code{code}"), names)
+    deck = with_code(preamble(f"atrgc13 at code {code}") + linear_body(), code)
+    values = read_values(run(deck, f"code{code}"), ["out_low", "out_high", "output_noise", *RESPONSE_NAMES])
     return {
         "zt_ohm": values["zt_midband"],
         "dc_ohm": (values["out_low"] - values["out_high"]) / STEP_CURRENT,
-        "bw_mhz": values["bw_hz"] / 1e6,
-        "peaking_db": peaking(values["zt_midband"], values["zt_highest"]),
-        "overshoot_pct": overshoot(values["rest"], values["plateau"], values["extreme"]),
+        **response(values),
         "noise_na": values["output_noise"] / values["zt_midband"] * 1e9,
     }
 
@@ -365,19 +392,33 @@ def at_production():
     return float(os.environ["SIGNOFF_TEMP"]) == 27 and float(os.environ["SIGNOFF_VDD"]) == 1.2
 
 
+def held_line(zt_ohm, rejected):
+    """The zt_held_db line, or None with the reason on stderr when the production search rejected the part."""
+    if rejected:
+        print("trim bench: zt_held_db is left out, because the production search rejected the part", file=sys.stderr)
+        return None
+    return f"zt_held_db = {decibels(zt_ohm):.4f}"
+
+
 def held_only():
-    production = search(production=not at_production())
+    production, rejected = search_result(production=not at_production())
     print(f"production_code = {production}")
-    print(f"zt_held_db = {decibels(held(production)):.4f}")
+    print(f"production_out_of_range = {int(rejected)}")
+    line = held_line(held(production), rejected)
+    if line:
+        print(line)
 
 
 def main(held_code=True):
-    found = search()
+    found, rejected = search_result()
     results = {code: linear(code) for code in sorted({found, 0, 8, 15})}
     up, down = trim_range(results[0]["zt_ohm"], results[8]["zt_ohm"], results[15]["zt_ohm"])
 
     print(f"code = {found}")
-    print(f"zt_trimmed_db = {decibels(results[found]['zt_ohm']):.4f}")
+    print(f"out_of_range = {int(rejected)}")
+    line = trimmed_line(results[found]["zt_ohm"], rejected)
+    if line:
+        print(line)
     print(f"zt_untrimmed_db = {decibels(results[8]['zt_ohm']):.4f}")
     print(f"range_db = {up:.4f}")
     print(f"range_db = {down:.4f}")
@@ -387,10 +428,13 @@ def main(held_code=True):
         print(f"overshoot_pct = {results[code]['overshoot_pct']:.3f}")
     print(f"noise_na = {results[found]['noise_na']:.2f}")
     if held_code:
-        production = found if at_production() else search(production=True)
+        production, production_rejected = (found, rejected) if at_production() else search_result(production=True)
         zt_held = results[production]["zt_ohm"] if production in results else held(production)
         print(f"production_code = {production}")
-        print(f"zt_held_db = {decibels(zt_held):.4f}")
+        print(f"production_out_of_range = {int(production_rejected)}")
+        line = held_line(zt_held, production_rejected)
+        if line:
+            print(line)
     print(f"dc_step_error_db = {decibels(results[found]['dc_ohm'] / results[found]['zt_ohm']):.4f}")
 
     # Loop and node figures at the corners only, not in mismatch samples.

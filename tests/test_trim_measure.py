@@ -1,8 +1,12 @@
+import contextlib
+import io
 import math
+import os
 import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import trim  # noqa: E402
@@ -72,6 +76,31 @@ class Overshoot(unittest.TestCase):
             trim.overshoot(0.40, 0.40, 0.39)
 
 
+class Response(unittest.TestCase):
+    def values(self, rest, plateau, lowest, highest):
+        return {"zt_midband": 2512.0, "bw_hz": 8.5e8, "zt_highest": 2512.0 * 1.05,
+                "rest": rest, "plateau": plateau, "lowest": lowest, "highest": highest}
+
+    def test_falling_step_reads_the_dip(self):
+        figures = trim.response(self.values(0.40, 0.35, 0.345, 0.40))
+        self.assertAlmostEqual(figures["overshoot_pct"], 10.0, places=6)
+        self.assertAlmostEqual(figures["bw_mhz"], 850.0)
+        self.assertAlmostEqual(figures["peaking_db"], 20 * math.log10(1.05))
+
+    def test_rising_step_reads_the_peak(self):
+        figures = trim.response(self.values(0.40, 0.45, 0.40, 0.455))
+        self.assertAlmostEqual(figures["overshoot_pct"], 10.0, places=6)
+
+    def test_undershoot_is_not_overshoot(self):
+        # a falling step that swings back above its plateau before settling
+        figures = trim.response(self.values(0.40, 0.35, 0.35, 0.36))
+        self.assertEqual(figures["overshoot_pct"], 0.0)
+
+    def test_no_step_fails(self):
+        with self.assertRaises(trim.BenchError):
+            trim.response(self.values(0.40, 0.40, 0.39, 0.41))
+
+
 class Peaking(unittest.TestCase):
     def test_known_answer(self):
         self.assertAlmostEqual(trim.peaking(1000, 1122.02), 1.0, places=3)
@@ -94,10 +123,6 @@ class CodeFromBits(unittest.TestCase):
     def test_out_of_range_fails(self):
         with self.assertRaises(trim.BenchError):
             trim.code_from_bits([1, 0, 0, 1.5])
-
-
-if __name__ == "__main__":
-    unittest.main()
 
 
 class LoopGain(unittest.TestCase):
@@ -177,3 +202,96 @@ class ReadSweep(unittest.TestCase):
             path = Path(folder) / "sweep"
             path.write_text(" 1e6 1 -2 1e6 3 4\n")
             self.assertEqual(trim.read_sweep(path), ([1e6], [complex(1, -2)], [complex(3, 4)]))
+
+
+class LogicLevel(unittest.TestCase):
+    def test_levels(self):
+        self.assertTrue(trim.logic_level(0.98))
+        self.assertFalse(trim.logic_level(0.01))
+
+    def test_mid_rail_fails(self):
+        for level in (0.5, 1.5, -0.5):
+            with self.assertRaises(trim.BenchError):
+                trim.logic_level(level)
+
+
+SEARCH_LOG = "finished_level = 1\nrejected_level = {rejected}\nbit3 = 1\nbit2 = 1\nbit1 = 1\nbit0 = 1\n"
+
+
+class RejectedSearch(unittest.TestCase):
+    def search(self, rejected):
+        with tempfile.TemporaryDirectory() as folder, \
+                mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder}), \
+                mock.patch.object(trim, "place_image"), \
+                mock.patch.object(trim, "preamble", return_value=""), \
+                mock.patch.object(trim, "run", return_value=SEARCH_LOG.format(rejected=rejected)):
+            return trim.search_result()
+
+    def test_flag_is_read(self):
+        self.assertEqual(self.search(1), (15, True))
+        self.assertEqual(self.search(0), (15, False))
+
+    def test_unknown_flag_fails(self):
+        with self.assertRaises(trim.BenchError):
+            self.search(0.5)
+
+    def test_trimmed_line(self):
+        self.assertEqual(trim.trimmed_line(2512, False), f"zt_trimmed_db = {trim.decibels(2512):.4f}")
+        errors = io.StringIO()
+        with contextlib.redirect_stderr(errors):
+            self.assertIsNone(trim.trimmed_line(2512, True))
+        self.assertIn("rejected", errors.getvalue())
+
+    def bench(self, rejected):
+        """What the bench prints to stdout and stderr with the search and the runs at each code replaced."""
+        def linear(code):
+            return {"zt_ohm": 2300 + 20 * code, "dc_ohm": 2300 + 20 * code, "bw_mhz": 850.0,
+                    "peaking_db": 0.5, "overshoot_pct": 10.0, "noise_na": 290.0}
+
+        output, errors = io.StringIO(), io.StringIO()
+        with mock.patch.object(trim, "search_result", return_value=(15, rejected)), \
+                mock.patch.object(trim, "linear", side_effect=linear), \
+                mock.patch.object(trim, "mismatch_sample", return_value=True), \
+                contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
+            trim.main(held_code=False)
+        return output.getvalue(), errors.getvalue()
+
+    def test_rejected_search_leaves_out_the_trimmed_figure(self):
+        output, errors = self.bench(True)
+        values = trim.read_values(output, ["code", "out_of_range", "zt_untrimmed_db", "noise_na", "dc_step_error_db"])
+        self.assertEqual(values["out_of_range"], 1)
+        self.assertNotIn("zt_trimmed_db =", output)
+        self.assertIn("zt_trimmed_db", errors)
+        self.assertEqual(output.count("bw_mhz ="), 3)
+
+    def test_accepted_search_prints_the_trimmed_figure(self):
+        output, errors = self.bench(False)
+        values = trim.read_values(output, ["out_of_range", "zt_trimmed_db"])
+        self.assertEqual(values["out_of_range"], 0)
+        self.assertAlmostEqual(values["zt_trimmed_db"], trim.decibels(2600), places=3)
+        self.assertEqual(errors, "")
+
+    def held(self, rejected):
+        output, errors = io.StringIO(), io.StringIO()
+        with mock.patch.object(trim, "search_result", return_value=(12, rejected)), \
+                mock.patch.object(trim, "held", return_value=2512.0), \
+                mock.patch.object(trim, "at_production", return_value=False), \
+                contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
+            trim.held_only()
+        return output.getvalue(), errors.getvalue()
+
+    def test_rejected_production_search_leaves_out_the_held_figure(self):
+        output, errors = self.held(True)
+        values = trim.read_values(output, ["production_code", "production_out_of_range"])
+        self.assertEqual(values, {"production_code": 12, "production_out_of_range": 1})
+        self.assertNotIn("zt_held_db =", output)
+        self.assertIn("zt_held_db", errors)
+
+    def test_accepted_production_search_prints_the_held_figure(self):
+        output, errors = self.held(False)
+        self.assertAlmostEqual(trim.read_values(output, ["zt_held_db"])["zt_held_db"], trim.decibels(2512), places=3)
+        self.assertEqual(errors, "")
+
+
+if __name__ == "__main__":
+    unittest.main()

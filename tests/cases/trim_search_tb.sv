@@ -65,17 +65,22 @@ module trim_search_tb;
                 low_samples++;
         end
 
-        if (sample && sample_previous) begin
-            $display("FAIL: sample high for more than one cycle at %0t", $time);
-            failures++;
+        // The outputs stay unknown until the first clock edge in reset, and
+        // the sequence is judged out of reset only. An unknown condition
+        // counts as a failure.
+        if (rst_n) begin
+            if ((sample && sample_previous) !== 1'b0) begin
+                $display("FAIL: sample high for more than one cycle at %0t", $time);
+                failures++;
+            end
+
+            if ((sample && !sample_previous && window < SETTLE) !== 1'b0) begin
+                $display("FAIL: sample after %0d settled cycles at %0t", window, $time);
+                failures++;
+            end
         end
 
-        if (sample && !sample_previous && window < SETTLE) begin
-            $display("FAIL: sample after %0d settled cycles at %0t", window, $time);
-            failures++;
-        end
-
-        if (force_hi != force_previous || code != code_previous)
+        if (force_hi !== force_previous || code !== code_previous)
             window = 1;
         else
             window++;
@@ -86,7 +91,7 @@ module trim_search_tb;
     end
 
     task automatic check(input logic condition, input string message);
-        if (!condition) begin
+        if (condition !== 1'b1) begin
             $display("FAIL: %s at %0t", message, $time);
             failures++;
         end
@@ -104,7 +109,7 @@ module trim_search_tb;
 
     task automatic wait_done(output int cycles);
         cycles = 0;
-        while (!done && cycles < TIMEOUT_CYCLES) begin
+        while (done !== 1'b1 && cycles < TIMEOUT_CYCLES) begin
             @(posedge clk);
             #1;
             cycles++;
