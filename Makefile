@@ -1,7 +1,7 @@
 ROOT := $(CURDIR)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main test test-own signoff op-record plots crossings layout layout-png flow
+.PHONY: all main test test-own signoff op-record model-record check-model plots crossings layout layout-png flow
 
 all: main
 
@@ -37,6 +37,21 @@ signoff: cosim layout
 # Level table and saturation margins, recorded in doc/operating_point.txt.
 op-record:
 	python3 benches/record_op.py > doc/operating_point.txt
+
+# The model's typ parameters (model/atrgc13_typ.svh), which the logic bench
+# uses, from the model bench's block runs at typ; check-model fails when a
+# block has moved one of them by more than 1%.
+MODEL_RUN := build/model_typ
+
+model-record: cosim layout
+	rm -rf $(MODEL_RUN)
+	signoff sim signoff/atrgc13.toml model --corner typ --samples 0 --out $(MODEL_RUN)
+	python3 benches/record_model.py record $(MODEL_RUN)/spec/model/typ/model_parameters.svh
+
+check-model: cosim layout
+	rm -rf $(MODEL_RUN)
+	signoff sim signoff/atrgc13.toml model --corner typ --samples 0 --out $(MODEL_RUN) > /dev/null
+	python3 benches/record_model.py check $(MODEL_RUN)/spec/model/typ/model_parameters.svh
 
 # Datasheet curves (doc/*.png) from the extracted core at the four corners;
 # needs matplotlib and takes about 7 minutes on 2 cores.

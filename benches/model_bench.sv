@@ -7,13 +7,24 @@ module model_bench;
     `include "model_parameters.svh"
     `include "tester.svh"
 
-    localparam real CLOCK_PS       = 100000.0;  // 10 MHz tester clock
+    // The tester clock runs at 1 GHz instead of 10 MHz to keep the run short.
+    // The real part of every pole of the model exceeds 2 pi 400 MHz at the
+    // five corners, so the 15 ns settling window of a half-trial spans more
+    // than 35 of its time constants.
+    localparam real CLOCK_PS       = 1000.0;
     localparam real SIGNAL_AMPS    = 1e-6;
     localparam real MIDBAND_HZ     = 10e6;
     localparam real PI             = 3.141592653589793;
     localparam int  SEARCH_CYCLES  = 200;
     localparam int  NOISE_STEPS    = 200000;
+    localparam int  SETTLE_STEPS   = 5000;
     localparam real STEP_PS        = 10.0;  // the model's step
+
+    // The transistors' noise figure ends at 2 GHz, so out is read through an
+    // eighth-order Butterworth low-pass there. The 2 us record starts near
+    // 0.5 MHz instead of 1 MHz, which adds less than 0.1% of the white power.
+    localparam real BAND_HZ       = 2e9;
+    localparam int  BAND_SECTIONS = 4;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -31,6 +42,10 @@ module model_bench;
     real        out;
     real        held_low;
     real        held_high;
+    real        band_gain [BAND_SECTIONS];
+    real        band_first [BAND_SECTIONS];
+    real        band_second [BAND_SECTIONS];
+    real        band_state [BAND_SECTIONS][2];
 
     trim_search search (
         .clk          (clk),
@@ -45,19 +60,31 @@ module model_bench;
     );
 
     atrgc13_model #(
-        .INPUT_GAIN       (INPUT_GAIN),
-        .INPUT_POLE_HZ    (INPUT_POLE_HZ),
-        .FIXED_SIEMENS    (FIXED_SIEMENS),
-        .LEG3_SIEMENS     (LEG3_SIEMENS),
-        .LEG2_SIEMENS     (LEG2_SIEMENS),
-        .LEG1_SIEMENS     (LEG1_SIEMENS),
-        .LEG0_SIEMENS     (LEG0_SIEMENS),
-        .LOOP_OHMS        (LOOP_OHMS),
-        .STAGE_GBW_OHM_HZ (STAGE_GBW_OHM_HZ),
-        .POST_GAIN        (POST_GAIN),
-        .REST_VOLTS       (REST_VOLTS),
-        .NOISE_DENSITY    (NOISE_DENSITY),
-        .STEP_PS          (STEP_PS)
+        .INPUT_GAIN               (INPUT_GAIN),
+        .INPUT_POLE_HZ            (INPUT_POLE_HZ),
+        .INPUT_Q                  (INPUT_Q),
+        .FIXED_SIEMENS            (FIXED_SIEMENS),
+        .LEG3_SIEMENS             (LEG3_SIEMENS),
+        .LEG2_SIEMENS             (LEG2_SIEMENS),
+        .LEG1_SIEMENS             (LEG1_SIEMENS),
+        .LEG0_SIEMENS             (LEG0_SIEMENS),
+        .LOOP_OHMS                (LOOP_OHMS),
+        .STAGE_GBW_OHM_HZ         (STAGE_GBW_OHM_HZ),
+        .LEG3_FARADS              (LEG3_FARADS),
+        .LEG2_FARADS              (LEG2_FARADS),
+        .LEG1_FARADS              (LEG1_FARADS),
+        .LEG0_FARADS              (LEG0_FARADS),
+        .STAGE_S2_FARAD_SECONDS   (STAGE_S2_FARAD_SECONDS),
+        .STAGE_S2_SECONDS_SQUARED (STAGE_S2_SECONDS_SQUARED),
+        .POST_GAIN                (POST_GAIN),
+        .POST_ZERO_HZ             (POST_ZERO_HZ),
+        .POST_POLE_HZ             (POST_POLE_HZ),
+        .OUTPUT_POLE_HZ           (OUTPUT_POLE_HZ),
+        .OUTPUT_Q                 (OUTPUT_Q),
+        .REST_VOLTS               (REST_VOLTS),
+        .NOISE_DENSITY            (NOISE_DENSITY),
+        .NOISE_CORNER_HZ          (NOISE_CORNER_HZ),
+        .STEP_PS                  (STEP_PS)
     ) model (
         .photocurrent (photocurrent),
         .code         (code),
@@ -132,19 +159,56 @@ module model_bench;
         corner_hz = $sqrt(low * high);
     endtask
 
+    // Butterworth sections by the bilinear transform with the corner
+    // prewarped, each in transposed direct form II.
+    task automatic set_band();
+        real warped;
+        real q;
+        real norm;
+
+        warped = $tan(PI * BAND_HZ * STEP_PS * 1e-12);
+        for (int section = 0; section < BAND_SECTIONS; section++) begin
+            q    = 1.0 / (2.0 * $cos((2.0 * section + 1.0) * PI / (4.0 * BAND_SECTIONS)));
+            norm = 1.0 + warped / q + warped * warped;
+            band_gain[section]   = warped * warped / norm;
+            band_first[section]  = 2.0 * (warped * warped - 1.0) / norm;
+            band_second[section] = (1.0 - warped / q + warped * warped) / norm;
+            band_state[section][0] = 0.0;
+            band_state[section][1] = 0.0;
+        end
+    endtask
+
+    function automatic real band_limited(input real volts);
+        real x;
+        real y;
+
+        y = volts;
+        for (int section = 0; section < BAND_SECTIONS; section++) begin
+            x = y;
+            y = band_gain[section] * x + band_state[section][0];
+            band_state[section][0] = 2.0 * band_gain[section] * x - band_first[section] * y + band_state[section][1];
+            band_state[section][1] = band_gain[section] * x - band_second[section] * y;
+        end
+        return y;
+    endfunction
+
     task automatic output_noise(output real volts);
         real sum;
         real squares;
         real mean;
+        real banded;
 
         sum     = 0.0;
         squares = 0.0;
+        set_band();
         noise_enable = 1'b1;
-        #(50000.0);
-        repeat (NOISE_STEPS) begin
+        for (int step = 0; step < SETTLE_STEPS + NOISE_STEPS; step++) begin
             #(STEP_PS);
-            sum     += out;
-            squares += out * out;
+            banded = band_limited(out - REST_VOLTS);
+            if (step >= SETTLE_STEPS) begin
+                sum     += banded;
+                squares += banded * banded;
+            end
         end
         noise_enable = 1'b0;
         mean  = sum / NOISE_STEPS;

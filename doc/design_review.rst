@@ -390,6 +390,72 @@ the blocks were being redrawn.
        current is in the operating-point record.
      - doc/operating_point.txt (level_out, out at 25 uA)
 
+Review of the drawn core: benches, tests, faults and documents
+--------------------------------------------------------------
+
+The same reading of the drawn core found the following in the benches, tests,
+faults and documents. They were taken up on the design that closed the
+bandwidth and the noise at the top of the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - The search's unit test checked with ``if (!condition)``, so an unknown
+       value passed, and an unknown code that cleared before the search ended
+       went unseen.
+     - lets a broken search pass
+     - Every check compares with ``!== 1'b1``, the wait for done and the
+       sequence checks fail on unknown values, and the window reset counts a
+       change to or from x.
+     - make test-rtl in make test; fault search_code_unknown of atrgc13
+       (the search starts from 4'b1xxx), caught by that test
+   * - 46
+     - The measurement windows of the benches met no known waveform. The bias
+       bench's loop overshoot read zero or negative when vbst settled from
+       the other side, the trim bench's overshoot took only the minimum, so a
+       rising response read 0%, and a rejected search still scored
+       zt_trimmed.
+     - lets a wrong figure pass
+     - The measurement blocks of main, overload, bias and trim are includes
+       that the benches and known-answer decks in tests/cases run alike. Each
+       overshoot is taken in the step's own direction. A rejected search
+       leaves zt_trimmed (and a rejected production search zt_held)
+       unprinted, so its row fails.
+     - tests/test_known_answers.py in make test (one-pole and second-order
+       networks, pulses of both signs, a factor of 2, missing vectors that
+       must fail); tests/test_trim_measure.py
+   * - 47
+     - The input stage's bench held vbst with a behavioural loop at the
+       typical I1 R1, fed nsnk and psrc from ideal sources and held a with an
+       ideal buffer.
+     - breaks the rule on ideal parts
+     - The bias block feeds the bias lines from the 20 uA reference, and a is
+       loaded by the drawn inter-stage and array at code 15 (the highest
+       input impedance of codes 0, 8 and 15) with cs1 on d. The worst figure
+       rose from 105.7 to 117.2 ohm at slow_hot.
+     - row input_impedance of rgc_input at typ, slow_hot and fast_cold
+   * - 48
+     - The booster's planted faults no longer applied, so the booster had no
+       fault that a check caught. The circuit fault on the model left the
+       model's figures unmoved, and the datasheet and pending list made claims
+       that the runs contradicted.
+     - costs trust
+     - rb_to_vss and rb_to_vdd are planted in layout/rgc_input.py, where the
+       extracted netlist carries them. The circuit fault cs2_load_wide halves
+       cs2's load resistance, which moves the model's POST_GAIN from 1.431 to
+       0.750 in make check-model and fails the pulse_typical row. The datasheet
+       is redrawn from the final design, and every sentence of README,
+       datasheet, design notes and pending was read against the final CI run.
+     - faults rb_to_vss and rb_to_vdd of rgc_input (row input_impedance);
+       faults cs2_load_wide (row pulse_typical) and cs2_load_wide_model (make
+       check-model) of atrgc13; README and datasheet against the final CI run
+
 Review of the closed bandwidth
 ------------------------------
 
@@ -459,3 +525,44 @@ before anything was built. The findings on noise and on running the project:
      - typ_hot_high has typical passives; ff at 1.32 V with typical passives
        and ss and tt with best-case ones are crossings of atrgc13_hot.
      - row noise at typ_hot_high; own row noise_hot_crossings
+
+Review of the covered input's plan
+----------------------------------
+
+The plan of the covered second input was read by one reviewer who had no part
+in it, and the plan was changed as below before anything was built. The
+covered input is not built yet (signoff/pending, covered-input), so no run
+covers these lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 49
+     - The covered channel's DC current would come out of M2's current, so at
+       slow_hot, code 15, M2 would keep 70 to 75 uA, its input impedance would
+       rise about 1.3 times and the bandwidth would fall to about 645 MHz.
+     - blocks bandwidth
+     - Input-sink units at in, switched in with cover_en, carry the output's
+       DC current, so M2 keeps its current in both modes.
+     - not built yet; planned: bandwidth and margins with the covered input
+       on, and the offset row in both modes
+   * - 50
+     - A one-pole copy at 30 MHz over-cancels a 100 ns tail by about 9%, and
+       components of 10 ns or less by more than their size.
+     - blocks the tail figure
+     - The covered channel's corner near 150 MHz, and a tail of 3, 10, 30 and
+       100 ns exponentials in the bench.
+     - not built yet; planned: the tail rows at every corner
+   * - 51
+     - A mirror matched to the node-a source units leaves the covered
+       common-gate device and its sink about 42 mV each at fs, 1.08 V, 125 C.
+     - blocks the covered channel's headroom
+     - The mirror at 1 uA/um or less with equal degeneration on both sides,
+       inc biased like in, and the margins printed at rest and at 25 uA at
+       both skews.
+     - not built yet; planned: margin rows of the covered channel
