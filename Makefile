@@ -53,8 +53,8 @@ check-model: cosim layout
 	signoff sim signoff/atrgc13.toml model --corner typ --samples 0 --out $(MODEL_RUN) > /dev/null
 	python3 benches/record_model.py check $(MODEL_RUN)/spec/model/typ/model_parameters.svh
 
-# Datasheet curves (doc/*.png) from the extracted core at the four corners;
-# needs matplotlib and takes about 7 minutes on 2 cores.
+# Datasheet curves (doc/*.png) from the extracted core at the five corners;
+# needs matplotlib and takes about 7 minutes on 3 cores.
 plots: cosim layout
 	python3 benches/plot_datasheet.py
 

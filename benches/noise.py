@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from trim import ROOT, BenchError, preamble, read_values, run, search, with_code  # noqa: E402
+from trim import ROOT, BenchError, preamble, read_values, run, search_result, with_code  # noqa: E402
 
 # Second element of a device path, as the top level names its instances.
 BLOCKS = {"xbias": "bias", "xinput": "input", "xinter": "inter", "xtrim": "trim",
@@ -106,7 +106,7 @@ def group_powers(totals):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    found = search()
+    found, rejected = search_result()
     deck = with_code(preamble(f"atrgc13 noise at code {found}") + NOISE.replace("ROOT", str(ROOT)), found)
     zt = read_values(run(deck, "noise"), ["zt_midband"])["zt_midband"]
     totals = read_totals((folder / "noise_devices.txt").read_text())
@@ -118,6 +118,7 @@ def main():
         f"{math.sqrt(value) / zt * 1e9:10.2f} nA  {path}\n" for value, path in reversed(devices)))
 
     print(f"code = {found}")
+    print(f"out_of_range = {int(rejected)}")
     print(f"zt_db = {20 * math.log10(zt):.4f}")
     print(f"noise_na = {math.sqrt(totals['onoise_total']) / zt * 1e9:.2f}")
     for group, power in sorted(groups.items(), key=lambda item: -item[1]):

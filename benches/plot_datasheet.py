@@ -16,21 +16,21 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from trim import BenchError, code_from_bits, decibels, place_image, read_values, search_body  # noqa: E402
+from trim import BenchError, code_from_bits, decibels, logic_level, place_image, read_values, search_body  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build/plots"
 DOC = ROOT / "doc"
 CONFIGURATION = "signoff/atrgc13.toml"
 LIMITS = ROOT / "signoff/atrgc13.limits.toml"
-CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
+CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold", "typ_hot_high"]
 PLOTTED = ["typ", "slow_hot"]
 DRAWN = ["rgc_input", "interstage", "trim_array"]
 END_CODES = [0, 15]
 TEMPERATURES = list(range(-40, 126, 5))
 SUPPLIES = [1.2, 1.08, 1.32]
 PRODUCTION = (27.0, 1.2)  # temperature and supply of the production trim
-JOBS = 2
+JOBS = 3
 PNGS = ["transimpedance.png", "pulse.png", "noise.png", "temperature.png", "trim_steps.png"]
 
 
@@ -109,9 +109,12 @@ def search(run, production=False):
     name = "production_search" if production else "search"
     place_image(run["folder"])
     deck = preamble(run, "atrgc13 trim search for the datasheet", overrides) + search_body()
-    values = read_values(ngspice(deck, name, run["folder"]), ["finished_level", "bit3", "bit2", "bit1", "bit0"])
+    names = ["finished_level", "rejected_level", "bit3", "bit2", "bit1", "bit0"]
+    values = read_values(ngspice(deck, name, run["folder"]), names)
     if values["finished_level"] < 0.8:
         raise BenchError(f"{name} in {run['folder']}: the search did not finish")
+    if logic_level(values["rejected_level"]):
+        raise BenchError(f"{name} in {run['folder']}: the search rejected the part as out of range")
     return code_from_bits([values[f"bit{bit}"] for bit in (3, 2, 1, 0)])
 
 
