@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built at the typical corner,
-with its cause and the fix that went into the schematics.
+Each entry is a failure met while the first cut was built at the typical
+corner, with its cause and the fix that went into the schematics.
 
 Shared bias line closed a loop from output to input
 ---------------------------------------------------
@@ -42,9 +42,9 @@ The array needs about 55 kOhm of legs for its range. In rsil (7 aF per ohm at
 0.5 um width) that put 266 fF on node a and cut the bandwidth at code 8 from
 870 MHz to 650 MHz. We build the legs from rhigh units, which have about 200
 times less substrate capacitance per ohm. The switches then set the array's
-capacitance (about 75 fF on a and 125 fF on d). rhigh's wider spread (plus or minus 25%)
-and negative temperature coefficient move the untrimmed value more; the search
-found code 1 at slow_cold and code 11 at slow_hot.
+capacitance (about 75 fF on a and 125 fF on d). rhigh's wider spread (plus or
+minus 25%) and negative temperature coefficient move the untrimmed value more;
+the search found code 1 at slow_cold and code 11 at slow_hot.
 
 Damping capacitor cost bandwidth without a peak to damp
 -------------------------------------------------------
@@ -68,8 +68,8 @@ A diode-connected replica finger carries 29% less current than M1, whose drain
 sits 0.4 V higher, and a pure delta-VGS-over-rsil current let I1 R1 fall to
 0.71 of typ at slow_cold. The bias block's replica has an rsil load of 24 times
 R1, a loop that holds its tap at a reference drop, and an rhigh share in that
-drop which flattens its temperature slope. I1 R1 stays within 0.255 V to 0.302 V
-over the four corners.
+drop which flattens its temperature slope. I1 R1 stays within 0.255 V to
+0.302 V over the four corners.
 
 NMOS output conductance in the mirrors
 --------------------------------------
@@ -121,13 +121,13 @@ pulls M2's gate down and leaves no pulse.
 
 Trim range with slow NMOS and fast PMOS
 ---------------------------------------
-Running the array's own bench at the skewed corners gave only 2.18 dB down
-and 2.48 dB up at slow NMOS and fast PMOS, -40 C. The fast PMOS lifts the common
+Running the array's own bench at the skewed corners gave only 2.18 dB down and
+2.48 dB up at slow NMOS and fast PMOS, -40 C. The fast PMOS lifts the common
 mode of a and d, where the slow NMOS gates have almost no overdrive and the
-PMOS gates were a fifth of the NMOS width. The PMOS gates are now two thirds
-of the NMOS width, which gives 2.48 dB down there, at the cost of 25 fF on d
-and about 2% of bandwidth at code 15. The rows array_range_up and
-array_range_down of atrgc13_own hold it at all six corners.
+PMOS gates were a fifth of the NMOS width. The PMOS gates are now two thirds of
+the NMOS width, which gives 2.48 dB down there, at the cost of 25 fF on d and
+about 2% of bandwidth at code 15. The rows array_range_up and array_range_down
+of atrgc13_own hold it at all six corners.
 
 Start-up window ended at the search
 -----------------------------------
@@ -221,11 +221,11 @@ Check trial rejected trimmable dies under noise
 The first check trial set out_of_range whenever the step at the found code
 still read high. In the logic bench of commit 1a8c88a, with the model's input
 noise on, 14 of 64 dies were rejected at codes 1 to 14, because the check
-re-reads a step that lies within about two sigma of the threshold. Every code above 0 already read
-low in the trial that set its lowest bit, so a high check step there is noise.
-out_of_range is now set only by a high check step at code 0 or by a search that
-ends at code 15, and the logic bench accepts either reading only within four
-sigma of the threshold.
+re-reads a step that lies within about two sigma of the threshold. Every code
+above 0 already read low in the trial that set its lowest bit, so a high check
+step there is noise. out_of_range is now set only by a high check step at code
+0 or by a search that ends at code 15, and the logic bench accepts either
+reading only within four sigma of the threshold.
 
 Model's array law missed code 0 by 0.26 dB
 ------------------------------------------
@@ -266,11 +266,11 @@ Mirrored buffer sink left saturation during the test step
 With cs2's current fixed by M4's sink, y no longer rises with the supply. At
 slow_hot out sat 0.21 to 0.25 V above vss and fell another 80 mV during the
 25 uA test step, while the buffer's sink units (mirrored from the 5 um by 1 um
-nsnk diode) need about 0.19 V, so the sink kept 24 mV at rest and -52 mV at
-the step. A mirror unit keeps the diode's VDSAT whatever its size. The
-follower now works into 1.3 kOhm of rsil to vss, which needs no headroom, and
-is 100 um wide so that out stays above 0.25 V at rest. Its gain follows its current,
-which adds about 0.3 dB to the supply spread of a held code and costs 3% of
+nsnk diode) need about 0.19 V, so the sink kept 24 mV at rest and -52 mV at the
+step. A mirror unit keeps the diode's VDSAT whatever its size. The follower now
+works into 1.3 kOhm of rsil to vss, which needs no headroom, and is 100 um wide
+so that out stays above 0.25 V at rest. Its gain follows its current, which
+adds about 0.3 dB to the supply spread of a held code and costs 3% of
 bandwidth.
 
 Open legs still loaded a and d
@@ -284,10 +284,11 @@ crossover. Three changes recovered most of it:
 
 - Legs 2 and 1 take their rhigh part as two narrow segments each instead of 16
   and 32 units (+6% at code 15).
-- Every switched leg has a cap_cmim across each of its two parts with 200 ps
-  of time constant (265 ps since the units grew by a third). An open leg's
-  rsil is then tied to d above a few hundred MHz, and the legs that are on damp the loop at code 0, where it peaked
-  (1.09 dB at slow_cold on the extracted core without them).
+- Every switched leg has a cap_cmim across each of its two parts with 200 ps of
+  time constant (265 ps since the units grew by a third). An open leg's rsil is
+  then tied to d above a few hundred MHz, and the legs that are on damp the
+  loop at code 0, where it peaked (1.09 dB at slow_cold on the extracted core
+  without them).
 - The fixed leg's 2 fF damping capacitor went, because its zero sat near
   38 GHz.
 
@@ -308,11 +309,11 @@ by 1.15 um, a third more resistance at the same length.
 
 Wider gates bought the array's range with bandwidth
 ---------------------------------------------------
-With slow NMOS and fast PMOS at 1.08 V and -40 C the array alone gave
-2.20 dB down from code 8 (2.28 dB since the units grew). NMOS gates 1.5 times
-and PMOS gates 3 times as wide gave 2.42 dB, but their inner junctions hang on
-a through each open leg's rhigh part and cost 13% of the bandwidth at slow_hot, code 15. The gates keep
-their size, and the own row array_range_down stays open.
+With slow NMOS and fast PMOS at 1.08 V and -40 C the array alone gave 2.20 dB
+down from code 8 (2.28 dB since the units grew). NMOS gates 1.5 times and PMOS
+gates 3 times as wide gave 2.42 dB, but their inner junctions hang on a through
+each open leg's rhigh part and cost 13% of the bandwidth at slow_hot, code 15.
+The gates keep their size, and the own row array_range_down stays open.
 
 A held code read 69.2 dBohm at ff, 1.32 V, -40 C
 ------------------------------------------------
