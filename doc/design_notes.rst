@@ -391,3 +391,43 @@ the node-a source at 1.32 V, the difference flows through the array, and d
 sits about 20 mV above a, which lowers cs1's current and cs2's gain. The level
 deck now holds the input stage, and the error is 0.10 dB or less at the five
 corners (CI run of commit f4afac7).
+
+Measurement blocks read wrong figures on known waveforms
+--------------------------------------------------------
+The measurement blocks of the benches had only met the waveforms of this
+design. Fed with known ones (tests/cases, known-answer decks) the old blocks
+read wrong figures: the bias loop's overshoot came out at -100% for a falling
+step of vbst, because it took the peak above the settled level whatever the
+step's sign, the trim bench's overshoot read 0% for a rising response,
+because it took only the minimum, and the main bench's settling window
+assumed a falling pulse. Each block now takes the overshoot in the step's own
+direction, and the benches and the known-answer decks include the same
+measurement files. At the crossings of commit 185571d the bias loop's
+overshoot still reads 0%, because vbst settles there from below without
+passing its level.
+
+Input-stage configuration could not judge schematic-only blocks
+----------------------------------------------------------------
+With the bias block and cs1 in the input-stage bench, the analog configuration
+of rgc_input failed its rows, because an analog configuration simulates only
+drawn cells and bias and cs1 have no layout. rgc_input's configuration became
+a models configuration that takes rgc_input, interstage and trim_array from
+their layouts and bias and cs1 from their schematics, and rgc_input's DRC, LVS
+and extraction moved into the inter-stage's configuration. The real bias and
+the next stage raised the worst input impedance from 105.7 to 117.2 Ohm at
+slow_hot, against 130 Ohm.
+
+Model's bandwidth and noise strayed from the transistors
+--------------------------------------------------------
+The model took each block's pole from its -3 dB point and its noise as a
+white density with the same power to 2 GHz. That left out the input stage's
+Q, the array's capacitance that changes with the code, cs2's lift and the
+output pair, and the noise that rises with frequency, so the model's
+bandwidth read 8 to 30% under the transistors' and its noise 7 to 19% under
+(CI run of commit f4afac7). The model bench now fits each block's whole
+response from 10 MHz to 2 GHz: a pole pair for the input stage, the stage's
+s and s^2 terms at every code, a zero and a pole for the lift and a pole pair
+for the output, and a white part with a rising part for the noise. At commit
+6b2de50 the ratios of model to transistors were 0.99 to 1.03 for the
+bandwidth and 0.97 to 1.10 for the noise at the five corners (signoff sim of
+the model bench at each corner).

@@ -2,7 +2,7 @@ Crossings
 =========
 
 Every bench ran once at the eight crossings of the own configuration
-(``make crossings``, benches/crossings.sh) on 2026-12-23 at commit 8b9e31b, on
+(``make crossings``, benches/crossings.sh) on 2026-12-23 at commit 185571d, on
 the schematics. The configuration atrgc13_own simulates the drawn blocks from
 their schematics, which carry no wire loads, so the bandwidth and noise below
 are schematic figures. What signoff printed is in runs/crossings.txt.
@@ -52,14 +52,14 @@ specification's where it has one and the own configuration's otherwise.
      - 64, 161, 202
    * - ss, 1.08 V, 125 C, low resistors
      - 51.2 (code 15, out of range)
-     - 67.89, 67.37
+     - not scored (search rejected), 67.37
      - 2.86, 3.22
      - 875
      - 326
      - 118, 87, 181
    * - ff, 1.08 V, 125 C, low resistors
      - 51.8 (code 15, out of range)
-     - 67.94, 67.41
+     - not scored (search rejected), 67.41
      - 2.90, 3.28
      - 882
      - 329
@@ -87,9 +87,14 @@ Cases against the limits:
   overload recovery (3.9 to 5.8 ns) and every margin at rest and at the 25 uA
   test current (M2 61 mV at fs, 1.08 V, 125 C at the test current) hold at
   every crossing.
+- The bias loop's step settles from below without passing its level at every
+  crossing, so its overshoot reads 0%, measured in the step's own direction
+  since commit 85d96e5 (3.6 to 6.6 mV steps).
 - At ss and ff, 1.08 V, 125 C with low resistors the untrimmed value is 64.7
   dBohm, so a search run at the crossing ends at code 15 and raises
-  out_of_range, although code 15 gives 67.89 and 67.94 dBohm. The production
+  out_of_range, and the trim bench leaves zt trimmed unscored there (code 15
+  gave 67.89 and 67.94 dBohm in the run of commit 8b9e31b, before a rejected
+  search stopped scoring it). The production
   search at 27 C and 1.2 V finds code 14 there, and the held code gives 67.37
   and 67.41 dBohm.
 - The array alone gives 2.28 dB down at sf, -40 C and 2.39 dB at ss, 125 C
