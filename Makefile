@@ -54,7 +54,7 @@ check-model: cosim layout
 	python3 benches/record_model.py check $(MODEL_RUN)/spec/model/typ/model_parameters.svh
 
 # Datasheet curves (doc/*.png) from the extracted core at the five corners;
-# needs matplotlib and takes about 7 minutes on 3 cores.
+# needs matplotlib and takes about 5 minutes on 3 cores.
 plots: cosim layout
 	python3 benches/plot_datasheet.py
 

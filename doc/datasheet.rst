@@ -1,12 +1,6 @@
 atrgc13 datasheet
 =================
 
-This datasheet describes the design of commit 31fd917, with R4 as the
-inter-stage load, the gates at the d end of the trim legs and a mirrored
-output sink. Its figures and curves are from runs of that design, named at
-each. The design has since changed (README, "Results"), and this datasheet
-has not been redrawn for it yet.
-
 atrgc13 is a hard-macro optical front end for a pulsed time-of-flight receiver
 on IHP SG13G2. It takes the current of an off-chip photodiode at a
 regulated-cascode input, whose booster gate is coupled from the input through a
@@ -16,8 +10,15 @@ transimpedance through a 4-bit trim array of rsil and rhigh units, and two
 common-source stages and a source follower drive a 150 fF comparator input.
 Every stage is DC-coupled. Production trim forces two DC test currents into the
 input, reads the output step and picks the code with trim_search, a
-successive-approximation block in SystemVerilog. The macro holds 68 dBohm after
-one trim at 27 C and 1.2 V, and a larger photocurrent pulls the output down.
+successive-approximation block in SystemVerilog. A larger photocurrent pulls
+the output down.
+
+In the CI run of commit ca0631e the search trims the macro to 68.03 to 68.19
+dBohm at the five corners, and the least bandwidth at any code is 716.7 MHz
+(slow_hot, code 15), both on the extracted core. A code held from one
+production trim at 27 C and 1.2 V reads 67.37 to 68.49 dBohm over the 12
+corners and crossings of -40 to 125 C and 1.08 to 1.32 V, on the schematic
+(row zt_held of atrgc13_own). The figures below name their runs.
 
 Ports
 -----
@@ -30,10 +31,12 @@ Ports
      - Description
    * - in
      - input
-     - photodiode current, sits 0.19 to 0.38 V above vss (operating point record, schematic)
+     - photodiode current, sits 0.29 to 0.44 V above vss (rgc_input bench
+       at typ, slow_hot and fast_cold, CI ca0631e)
    * - out
      - output
-     - pulse output into a 150 fF comparator input, rests at 0.21 to 0.40 V
+     - pulse output into a 150 fF comparator input, rests at 0.32 to 0.59 V at
+       the five corners (model bench, rest_transistors_v, CI ca0631e)
    * - iref
      - input
      - 20 uA bias reference, sunk from vdd
@@ -99,32 +102,34 @@ Operating conditions
    * - Bias reference
      - 20 uA
    * - Production trim
-     - 27 C, 1.2 V, 5 uA and 25 uA test currents, 54.9 mV threshold
+     - 27 C, 1.2 V, 5 uA and 25 uA test currents, 53.8 mV threshold
 
 Trim
 ----
 
 The tester forces 5 uA and then 25 uA into in, holds each output level and
-compares the step with 54.9 mV. trim_search decides one bit a trial, most
+compares the step with 53.8 mV. trim_search decides one bit a trial, most
 significant first, and keeps a bit whose step stays at or below the threshold.
 A trial takes 33 clock cycles, 15 to settle at each current. After the fourth
 trial a check trial measures the found code once more. done is then asserted
 with out_of_range, which is set when the check step is still above the
 threshold (the part lies above the range even at code 0) or when the search
-kept every bit (code 15, the part may lie below the range). A whole search takes
-165 cycles, 16.5 us at 10 MHz. The code is held until the next start or reset.
+kept every bit (code 15, the part may lie below the range). A whole search
+takes 165 cycles, 16.5 us at 10 MHz. The code is held until the next start or
+reset.
 
 Results
 -------
 
-The figures below are from the CI run of commit 31fd917 on 2026-12-23, in a clean
-clone with an empty HOME. In the models configuration atrgc13 the drawn core
-(rgc_input, interstage, trim_array) is simulated from its extracted layout and
-the other blocks from their schematics with estimated wire loads ("extracted
-core"). Rows marked own belong to the configuration atrgc13_own, which
-simulates every schematic at the four corners, the skewed corners at -40 C and
-the crossings. Each value is the worst over the corners that the row names, and
-the mismatch rows take 8 fixed seeds at typ. The README gives the same table.
+The figures below are from the CI run of commit ca0631e on 2026-12-23, in a
+clean clone with an empty HOME. In the models configurations atrgc13 and
+atrgc13_hot the drawn core (rgc_input, interstage, trim_array) is simulated
+from its extracted layout and the other blocks from their schematics with
+estimated wire loads ("extracted core"). Rows marked own belong to the
+configurations atrgc13_own, which simulates every schematic at the four
+corners, the skewed corners at -40 C and the crossings, and atrgc13_hot. Each
+value is the worst over the corners that the row names, and the mismatch rows
+take 8 fixed seeds at typ. The README gives the same table.
 
 .. list-table::
    :header-rows: 1
@@ -137,202 +142,299 @@ the mismatch rows take 8 fixed seeds at typ. The README gives the same table.
      - Run
    * - pulse_typical
      - 44.8 to 56.3 mV
-     - 51.23 mV
+     - 53.11 mV
      - typ
      - extracted core
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
    * - pulse
      - 44.8 to 56.3 mV
-     - 53.06 mV
-     - slow_hot
+     - 51.74 to 53.11 mV
+     - all five
      - extracted core
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
    * - startup
      - 10 us or less
-     - 6.51 us
+     - 4.76 us
      - slow_cold
      - extracted core
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
    * - power
      - 9.6 mW or less
-     - 3.47 mW
+     - 3.08 mW
      - typ
      - extracted core
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
    * - zt_trimmed
      - 67 to 69 dBohm
-     - 68.12 to 68.34 dBohm
-     - all four
+     - 68.03 to 68.19 dBohm
+     - all five
      - extracted core
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
    * - zt_trimmed_mismatch
      - 67 to 69 dBohm
-     - 68.04 to 68.40 dBohm
+     - 67.73 to 68.15 dBohm
      - typ
      - extracted core
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
    * - trim_range
      - 2.4 dB or more
-     - 2.78 dB
-     - fast_cold
+     - 2.77 dB
+     - slow_hot
      - extracted core
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
    * - zt_untrimmed_spread
      - reported
-     - 67.46 to 68.33 dBohm (mean less and plus 3 sigma)
+     - 66.42 to 68.44 dBohm (mean less and plus 3 sigma)
      - typ
      - extracted core
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
    * - bandwidth
      - 700 MHz or more
-     - 314 MHz, not met
+     - 716.7 MHz
      - slow_hot, code 15
      - extracted core
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
    * - peaking
      - 1.0 dB or less
-     - 0.29 dB
-     - slow_cold
+     - 0.81 dB
+     - slow_hot, code 15
      - extracted core
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
    * - overshoot
      - 15% or less
-     - 7.7%
-     - slow_cold
+     - 12.9%
+     - slow_hot, code 15
      - extracted core
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
    * - noise
      - 350 nA or less
-     - 281 nA
-     - slow_hot
+     - 341.2 nA (308.2 nA at slow_hot)
+     - typ_hot_high
      - extracted core
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
    * - noise_stretch
      - 250 nA or less
-     - 281 nA, not met (stretch)
-     - slow_hot
+     - 341.2 nA, not met (stretch)
+     - typ_hot_high
      - extracted core
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
    * - overload_recovery
      - 10 ns or less (stretch)
-     - 7.85 ns
+     - 7.23 ns
      - slow_cold
      - extracted core
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
    * - model_gain
      - 0.5 dB or less
-     - 0.116 dB
+     - 0.10 dB
      - fast_cold
      - model against extracted core
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
    * - logic_bench
      - 0 failures
-     - 0 failed checks over 188 dies
+     - 0
      - none (RTL and model)
      - model
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
    * - logic_reset
      - 0 unknown outputs
      - 0
      - none (RTL)
      - RTL in Icarus
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
    * - flow_setup
      - 0 ns or more
      - 79.14 ns
      - slow and fast library corners, 5% derate
      - routed trim_search
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
    * - flow_hold
      - 0 ns or more
      - 0.168 ns
      - slow and fast library corners, 5% derate
      - routed trim_search
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
    * - flow_routing
      - 0 violations
      - 0
      - none
      - routed trim_search
-     - CI 31fd917, atrgc13
+     - CI ca0631e, atrgc13
+   * - noise_hot_crossings (own)
+     - 350 nA or less
+     - 343.4 nA
+     - ff, 1.32 V, 125 C (six 125 C crossings)
+     - extracted core
+     - CI ca0631e, atrgc13_hot
    * - zt_held (own)
      - 67 to 69 dBohm
-     - 67.11 to 69.03 dBohm, not met at ff, 1.32 V, -40 C, high resistors
+     - 67.37 to 68.49 dBohm
      - 12 corners
      - schematic
-     - CI 31fd917, atrgc13_own
+     - CI ca0631e, atrgc13_own
    * - zt_held_mismatch (own)
      - 67 to 69 dBohm
-     - 68.03 to 68.33 dBohm
+     - 67.95 to 68.17 dBohm
      - typ
      - schematic
-     - CI 31fd917, atrgc13_own
+     - CI ca0631e, atrgc13_own
    * - m2_headroom, m2_headroom_test (own)
      - 50 mV or more
-     - 62.1 mV, 62.6 mV at 25 uA
+     - 63.7 mV, 61.4 mV at 25 uA
      - fs, 1.08 V, 125 C
      - schematic
-     - CI 31fd917, atrgc13_own
-   * - m4_headroom (own)
+     - CI ca0631e, atrgc13_own
+   * - m4_headroom, m4_headroom_test (own)
      - 50 mV or more
-     - 181 mV
+     - 173 mV, 208 mV at 25 uA
      - ff, 1.08 V, 125 C, low resistors
      - schematic
-     - CI 31fd917, atrgc13_own
+     - CI ca0631e, atrgc13_own
+   * - load_sink_headroom, load_sink_headroom_test (own)
+     - 50 mV or more
+     - 149 mV, 101 mV at 25 uA
+     - slow_hot
+     - schematic
+     - CI ca0631e, atrgc13_own
+   * - input_sink_headroom, input_sink_headroom_test (own)
+     - 50 mV or more
+     - 63.4 mV, 73.6 mV at 25 uA
+     - slow_cold
+     - schematic
+     - CI ca0631e, atrgc13_own
    * - bias_startup (own)
      - 2 us or less
      - 1.17 us
      - slow_hot
      - schematic
-     - CI 31fd917, atrgc13_own
+     - CI ca0631e, atrgc13_own
    * - bias_loop (own)
      - 10% or less
      - 2.4%
      - fast_cold
      - schematic
-     - CI 31fd917, atrgc13_own
+     - CI ca0631e, atrgc13_own
    * - offset (own)
      - 30 mV or less
-     - 13.2 mV
+     - 15.7 mV
      - typ
      - schematic
-     - CI 31fd917, atrgc13_own
+     - CI ca0631e, atrgc13_own
    * - array_range_up (own)
      - 2.4 dB or more
-     - 2.50 dB
+     - 2.65 dB
      - sf, 1.08 V, -40 C
      - schematic
-     - CI 31fd917, atrgc13_own
+     - CI ca0631e, atrgc13_own
    * - array_range_down (own)
      - 2.4 dB or more
-     - 2.19 dB, not met
+     - 2.28 dB, not met
      - sf, 1.08 V, -40 C
      - schematic
-     - CI 31fd917, atrgc13_own
+     - CI ca0631e, atrgc13_own
    * - array_step, array_monotonic (own)
      - 0.6 dB or less, 0.1 dB or more
-     - 0.507 dB, 0.242 dB
+     - 0.513 dB, 0.253 dB
      - 12 corners
      - schematic
-     - CI 31fd917, atrgc13_own
+     - CI ca0631e, atrgc13_own
    * - array_step_mismatch, array_monotonic_mismatch (own)
      - 0.6 dB or less, 0.1 dB or more
-     - 0.612 dB and 0.077 dB, not met
+     - 0.502 dB, 0.273 dB
      - typ
      - schematic
-     - CI 31fd917, atrgc13_own
+     - CI ca0631e, atrgc13_own
 
+The bandwidth at the found code, code 0 and code 15 is 861, 902 and 822 MHz at
+typ, 735, 767 and 717 MHz at slow_hot, 775, 810 and 774 MHz at slow_cold, 947,
+1043 and 924 MHz at fast_cold, and 840, 868 and 794 MHz at typ_hot_high
+(trim bench, CI ca0631e). At slow_hot, code 15, the peaking (0.81 dB) and the
+overshoot (12.9%) are within their limits and over their design targets of
+0.7 dB and 12%. The inter-stage's loop gain at 10 MHz is 20.8 to 21.6 dB, and
+its phase margin 76.0 to 78.5 degrees at code 0 and 65.7 to 67.4 degrees at
+code 15. The noise row is met with 9 nA to spare at tt, 1.32 V, 125 C, and the
+stretch row of 250 nA is not met. The own row array_range_down is not met: the
+array alone has 2.28 dB of range down with slow NMOS and fast PMOS at 1.08 V,
+-40 C, while the whole macro keeps the trim_range row at the five corners
+(signoff/pending).
 
-The bandwidth at the found code, code 0 and code 15 is 699, 969 and 423 MHz at
-typ, 509, 707 and 314 MHz at slow_hot, 699, 950 and 387 MHz at slow_cold, and
-675, 1245 and 531 MHz at fast_cold. The bandwidth row is not met, and the
-attempts so far are recorded in the bandwidth record under runs/. The own rows
-that miss are listed with their reasons in signoff/pending.
+Real-number model
+-----------------
 
-The model bench prints the model's figures beside the transistors' at the code
-that the model's own search finds. Only the midband gain is judged.
+model/atrgc13_model.sv is a SystemVerilog model of the macro at one corner,
+written from the equations below. It runs unchanged in Icarus and Verilator,
+and both give the same figures, because its noise comes from its own seeded
+generator. With s the Laplace variable:
+
+* The array's conductance at a code is G = G_fixed plus the conductance of
+  every leg whose bit is clear.
+* The current into a is A_i / (1 + s/w_i + (Q_i s/w_i)^2) times the
+  photocurrent and the input noise.
+* d falls by Z_s times that current, with
+  1/Z_s = G (1 + G R_loop) + s C + s^2 K. C is the fixed leg's capacitance
+  plus that of every leg that is on, and K = K_0 + K_1 G. The loop gain at
+  midband is 1/(G R_loop).
+* out falls from its rest level by A_post (1 + s/w_z) / ((1 + s/w_p)
+  (1 + s/w_o + (Q_o s/w_o)^2)) times the fall of d. cs2's degeneration
+  capacitor gives the zero and the pole above it.
+* The input noise density is N (1 + (f/f_c)^2)^(1/2).
+* The midband transimpedance is A_i A_post Z_s.
+
+The model bench (bench model of atrgc13) takes every parameter from runs of
+the blocks on their own at the same corner, never from the whole macro. Each
+block is fed from its real source and loaded with its next stage, and the
+poles, the array's capacitance and the noise shape are fitted to each block's
+response from 10 MHz to 2 GHz. The typ values are generated into
+model/atrgc13_typ.svh (make model-record), which the logic bench uses, and
+make check-model fails when a block run at typ moves one of them by more than
+1%.
 
 .. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Block run
+     - typ
+   * - INPUT_GAIN, INPUT_POLE_HZ, INPUT_Q
+     - A_i at 10 MHz, and the pole pair fitted to the current into a
+     - rgc_input with bias, photodiode model at in, a held at the
+       inter-stage's level
+     - 0.992, 1.10 GHz, 0.62
+   * - FIXED_SIEMENS, LEG3_SIEMENS to LEG0_SIEMENS, LOOP_OHMS
+     - the fixed leg's conductance, what each leg adds, and R_loop
+     - interstage and trim_array at all 16 codes, loaded with cs1, fed through
+       rgc_input's output capacitance and resistance; the largest difference
+       of the law over all codes is printed as leg_law_error_db
+     - 379, 173, 86.6, 43.3 and 21.5 uS, 282 Ohm
+   * - STAGE_GBW_OHM_HZ, LEG3_FARADS to LEG0_FARADS, STAGE_S2_FARAD_SECONDS,
+       STAGE_S2_SECONDS_SQUARED
+     - 1/(2 pi C) of the fixed leg, the capacitance of each leg, K_0 and K_1
+     - the same run, s and s^2 terms fitted at every code
+     - 1.35 THz Ohm, 58.6, 26.0, 9.6 and 3.7 fF, 8.36e-24 F s, 2.67e-20 s^2
+   * - POST_GAIN, POST_ZERO_HZ, POST_POLE_HZ, OUTPUT_POLE_HZ, OUTPUT_Q,
+       REST_VOLTS
+     - A_post at 10 MHz, the lift's zero and pole, the output pair, and out
+       with no photocurrent
+     - cs1, cs2 and out_buffer in a chain, driven from d's level through the
+       inter-stage's output resistance, 150 fF at out
+     - 1.431, 677 MHz, 851 MHz, 1.85 GHz, 0.78, 0.468 V
+   * - NOISE_DENSITY, NOISE_CORNER_HZ
+     - N and f_c, fitted to the noise of rgc_input at a, of the inter-stage at
+       d and of the output stages at out, each referred to in through the
+       model's transfer
+     - the three runs above
+     - 7.01 pA/sqrt(Hz), 665 MHz
+
+The bench then runs trim_search on the model with the tester's currents and
+threshold, measures the model's midband transimpedance at the code it finds,
+its -3 dB point and its noise from 1 MHz to 2 GHz, and simulates the whole
+macro at the same code. gain_error_db, the difference of the two midband
+values, is the row model_gain. The ratios of bandwidth and noise are figures
+with a design target of 10%; they hold it at every corner, the noise at
+fast_cold by 0.4%.
+
+.. list-table:: Model against the extracted core (model bench, CI ca0631e)
    :header-rows: 1
 
    * - Corner
@@ -343,130 +445,82 @@ that the model's own search finds. Only the midband gain is judged.
      - Rest level, model / transistors (V)
    * - typ
      - 10
-     - 68.64 / 68.55
-     - 656 / 616
-     - 255 / 274
-     - 0.317 / 0.329
+     - 68.16 / 68.16
+     - 883 / 861, ratio 1.026
+     - 301 / 289, ratio 1.044
+     - 0.468 / 0.469
    * - slow_hot
-     - 9
-     - 68.75 / 68.71
-     - 476 / 501
-     - 238 / 274
-     - 0.256 / 0.262
+     - 7
+     - 68.39 / 68.40
+     - 723 / 728, ratio 0.992
+     - 292 / 300, ratio 0.975
+     - 0.360 / 0.360
    * - slow_cold
-     - 9
-     - 68.60 / 68.68
-     - 673 / 687
-     - 221 / 232
-     - 0.251 / 0.236
+     - 6
+     - 68.29 / 68.19
+     - 792 / 775, ratio 1.022
+     - 228 / 231, ratio 0.987
+     - 0.323 / 0.325
    * - fast_cold
-     - 12
-     - 68.42 / 68.31
-     - 810 / 675
-     - 265 / 270
-     - 0.371 / 0.396
+     - 14
+     - 68.13 / 68.03
+     - 965 / 947, ratio 1.019
+     - 292 / 267, ratio 1.096
+     - 0.586 / 0.593
+   * - typ_hot_high
+     - 10
+     - 68.57 / 68.53
+     - 847 / 827, ratio 1.024
+     - 347 / 332, ratio 1.046
+     - 0.585 / 0.588
 
-The array equation with its loop term meets the inter-stage's measured
-transimpedance within 0.033 dB at every code and corner (leg_law_error_db).
-
-Real-number model
------------------
-
-model/atrgc13_model.sv is a SystemVerilog model of the macro at one corner,
-written from the equations below. It runs unchanged in Icarus and Verilator,
-and both give the same figures, because its noise comes from its own seeded
-generator.
-
-* The array's conductance at a code is G = G_fixed plus the conductance of every
-  leg whose bit is clear.
-* The inter-stage's transimpedance is Z_s = 1/(G (1 + G R_loop)), so its loop
-  gain is 1/(G R_loop), and its closed-loop pole lies at GBW/Z_s.
-* The photocurrent, with the white input noise N added, reaches node a through
-  the input stage's current gain A_i and its pole.
-* d falls by Z_s times that current after the stage pole, and out falls by
-  A_post times that again from its rest level.
-* The midband transimpedance is A_i A_post Z_s.
-
-The model bench (bench model of the models configuration) takes every parameter
-from runs of the blocks on their own at the same corner, never from the whole
-macro. Each block is fed from its real source and loaded with its next stage.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - Meaning
-     - Block run
-   * - INPUT_GAIN, INPUT_POLE_HZ
-     - current gain from in to a at 10 MHz, and its -3 dB point
-     - rgc_input with bias, photodiode model at in, a held at the inter-stage's level
-   * - FIXED_SIEMENS, LEG3_SIEMENS to LEG0_SIEMENS, LOOP_OHMS
-     - the fixed leg's conductance, what each leg adds, and R_loop
-     - interstage and trim_array at all 16 codes, loaded with cs1, fed through
-       rgc_input's output capacitance and resistance; codes 15, 7, 11, 13, 14
-       and 0 set the six parameters, and the largest difference over all codes
-       is printed as leg_law_error_db
-   * - STAGE_GBW_OHM_HZ
-     - Z_s times the stage's -3 dB point at code 8
-     - the same run
-   * - POST_GAIN, REST_VOLTS
-     - gain from d to out at 10 MHz, and out with no photocurrent
-     - cs1, cs2 and out_buffer in a chain, driven from d's level through the
-       inter-stage's output resistance, 150 fF at out
-   * - NOISE_DENSITY
-     - white input density with the power of rgc_input's noise at a and the
-       inter-stage's input noise from 1 MHz to 2 GHz
-     - the rgc_input and inter-stage runs
-
-The bench then runs trim_search on the model with the tester's currents and
-threshold, measures the model's midband transimpedance at the code it finds, its
--3 dB point and its noise, and simulates the whole macro at the same code. The
-figure gain_error_db is the difference of the two midband values.
-
-The model has no low-frequency doublet, so its DC step equals its midband value.
-On the transistors the DC step reads 0.30 to 0.44 dB above the midband value,
-and the blocks on their own show only -0.08 to 0.20 dB of it (model bench,
-dc_over_midband figures, CI run of commit 31fd917). The model's search can so end one code above the
-transistors' search.
+The array law meets the inter-stage's measured transimpedance within 0.005 dB
+at every code and corner (leg_law_error_db). The model has no low-frequency
+doublet, so its DC step equals its midband value. On the transistors the DC
+step reads 0.11 to 0.51 dB above the midband value, and the blocks on their
+own show -0.22 to -0.05 dB of it (dc_over_midband figures), so the model's
+search can end one code away from the transistors' search (code 7 against 6
+at slow_hot, 10 against 9 at typ_hot_high).
 
 Curves
 ------
 
-The curves are drawn by benches/plot_datasheet.py (`make plots`) from the
-extracted core, at commit 30780cb. Each picture names its run in its footnote.
-The circuits have not changed since that commit.
+The curves are drawn by benches/plot_datasheet.py (``make plots``) from the
+extracted core at commit 21a1667, whose circuits and layouts are those of
+commit ca0631e. Each picture names its run in its footnote. The codes are
+those of the search on the transistors.
 
 .. figure:: transimpedance.png
 
    Transimpedance at codes 0, found and 15, at typ (solid) and slow_hot
-   (dashed). The found code comes from the search on the transistors, 9 at typ
-   and 8 at slow_hot. At the found code the -3 dB point is 699 MHz at typ and
-   509 MHz at slow_hot, and code 15 reaches only 423 and 314 MHz.
+   (dashed). The found code is 10 at typ and 6 at slow_hot. The -3 dB point is
+   861, 902 and 822 MHz at the found code, code 0 and code 15 at typ, and 735,
+   767 and 717 MHz at slow_hot.
 
 .. figure:: pulse.png
 
    Output for a 20 uA, 5 ns photocurrent pulse with 200 ps edges at the found
-   code, 51.2 mV at typ and 53.0 mV at slow_hot.
+   code, 53.11 mV at typ and 51.73 mV at slow_hot.
 
 .. figure:: noise.png
 
    Input-referred noise current density at the found code. Integrated from
-   1 MHz to 2 GHz it gives 286 nA at typ and 281 nA at slow_hot.
+   1 MHz to 2 GHz it gives 289 nA at typ and 308 nA at slow_hot.
 
 .. figure:: temperature.png
 
-   Transimpedance at 10 MHz with code 9, found by a search at 27 C and 1.2 V on
-   the typical process, held from -40 C to 125 C at three supplies. It reads
-   68.12 to 68.20 dBohm at 1.2 V, 67.14 to 67.24 dBohm at 1.08 V and 68.87 to
-   69.02 dBohm at 1.32 V, so the held code leaves the 67 to 69 dBohm window by
-   0.02 dB at 1.32 V and 125 C.
+   Transimpedance at 10 MHz with code 10, found by a search at 27 C and 1.2 V
+   on the typical process, held from -40 C to 125 C at three supplies. It
+   reads 68.10 to 68.36 dBohm at 1.2 V, 67.60 to 67.82 dBohm at 1.08 V and
+   68.48 to 68.68 dBohm at 1.32 V.
 
 .. figure:: trim_steps.png
 
-   Transimpedance at 10 MHz against the code at the four corners, with the
-   found code circled.
+   Transimpedance at 10 MHz against the code at the five corners, with the
+   found code circled (10, 6, 6, 14 and 9 at typ, slow_hot, slow_cold,
+   fast_cold and typ_hot_high).
 
 .. figure:: core_layout.png
 
    The drawn core: rgc_input, interstage and trim_array (layout/core.py,
-   `make layout-png`).
+   ``make layout-png``).
