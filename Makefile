@@ -42,16 +42,16 @@ op-record:
 # uses, from the model bench's block runs at typ; check-model fails when a
 # block has moved one of them by more than 1%.
 MODEL_RUN := build/model_typ
+MODEL_TYP = rm -rf $(MODEL_RUN) \
+	&& { signoff sim signoff/atrgc13.toml model --corner typ --samples 0 --out $(MODEL_RUN) > $(MODEL_RUN).log \
+	     || { cat $(MODEL_RUN).log; exit 1; }; } \
+	&& python3 benches/record_model.py $(1) $(MODEL_RUN)/spec/model/typ/model_parameters.svh
 
 model-record: cosim layout
-	rm -rf $(MODEL_RUN)
-	signoff sim signoff/atrgc13.toml model --corner typ --samples 0 --out $(MODEL_RUN)
-	python3 benches/record_model.py record $(MODEL_RUN)/spec/model/typ/model_parameters.svh
+	$(call MODEL_TYP,record)
 
 check-model: cosim layout
-	rm -rf $(MODEL_RUN)
-	signoff sim signoff/atrgc13.toml model --corner typ --samples 0 --out $(MODEL_RUN) > /dev/null
-	python3 benches/record_model.py check $(MODEL_RUN)/spec/model/typ/model_parameters.svh
+	$(call MODEL_TYP,check)
 
 # Datasheet curves (doc/*.png) from the extracted core at the five corners;
 # needs matplotlib and takes about 5 minutes on 3 cores.

@@ -133,12 +133,12 @@ def response(values):
     }
 
 
-def trimmed_line(zt_ohm, rejected):
-    """The zt_trimmed_db line, or None with the reason on stderr when the search rejected the part."""
+def scored_line(name, zt_ohm, rejected, search="search"):
+    """The line of figure name, or None with the reason on stderr when the search rejected the part."""
     if rejected:
-        print("trim bench: zt_trimmed_db is left out, because the search rejected the part", file=sys.stderr)
+        print(f"trim bench: {name} is left out, because the {search} rejected the part", file=sys.stderr)
         return None
-    return f"zt_trimmed_db = {decibels(zt_ohm):.4f}"
+    return f"{name} = {decibels(zt_ohm):.4f}"
 
 
 # DECKS
@@ -392,19 +392,11 @@ def at_production():
     return float(os.environ["SIGNOFF_TEMP"]) == 27 and float(os.environ["SIGNOFF_VDD"]) == 1.2
 
 
-def held_line(zt_ohm, rejected):
-    """The zt_held_db line, or None with the reason on stderr when the production search rejected the part."""
-    if rejected:
-        print("trim bench: zt_held_db is left out, because the production search rejected the part", file=sys.stderr)
-        return None
-    return f"zt_held_db = {decibels(zt_ohm):.4f}"
-
-
 def held_only():
     production, rejected = search_result(production=not at_production())
     print(f"production_code = {production}")
     print(f"production_out_of_range = {int(rejected)}")
-    line = held_line(held(production), rejected)
+    line = scored_line("zt_held_db", held(production), rejected, "production search")
     if line:
         print(line)
 
@@ -416,7 +408,7 @@ def main(held_code=True):
 
     print(f"code = {found}")
     print(f"out_of_range = {int(rejected)}")
-    line = trimmed_line(results[found]["zt_ohm"], rejected)
+    line = scored_line("zt_trimmed_db", results[found]["zt_ohm"], rejected)
     if line:
         print(line)
     print(f"zt_untrimmed_db = {decibels(results[8]['zt_ohm']):.4f}")
@@ -432,7 +424,7 @@ def main(held_code=True):
         zt_held = results[production]["zt_ohm"] if production in results else held(production)
         print(f"production_code = {production}")
         print(f"production_out_of_range = {int(production_rejected)}")
-        line = held_line(zt_held, production_rejected)
+        line = scored_line("zt_held_db", zt_held, production_rejected, "production search")
         if line:
             print(line)
     print(f"dc_step_error_db = {decibels(results[found]['dc_ohm'] / results[found]['zt_ohm']):.4f}")

@@ -235,12 +235,12 @@ class RejectedSearch(unittest.TestCase):
         with self.assertRaises(trim.BenchError):
             self.search(0.5)
 
-    def test_trimmed_line(self):
-        self.assertEqual(trim.trimmed_line(2512, False), f"zt_trimmed_db = {trim.decibels(2512):.4f}")
+    def test_scored_line(self):
+        self.assertEqual(trim.scored_line("zt_trimmed_db", 2512, False), f"zt_trimmed_db = {trim.decibels(2512):.4f}")
         errors = io.StringIO()
         with contextlib.redirect_stderr(errors):
-            self.assertIsNone(trim.trimmed_line(2512, True))
-        self.assertIn("rejected", errors.getvalue())
+            self.assertIsNone(trim.scored_line("zt_held_db", 2512, True, "production search"))
+        self.assertIn("zt_held_db is left out, because the production search rejected", errors.getvalue())
 
     def bench(self, rejected):
         """What the bench prints to stdout and stderr with the search and the runs at each code replaced."""
