@@ -13,7 +13,7 @@ input, reads the output step and picks the code with trim_search, a
 successive-approximation block in SystemVerilog. A larger photocurrent pulls
 the output down.
 
-In the CI run of commit ca0631e the search trims the macro to 68.03 to 68.19
+In the CI run of commit e439f81 the search trims the macro to 68.03 to 68.19
 dBohm at the five corners, and the least bandwidth at any code is 716.7 MHz
 (slow_hot, code 15), both on the extracted core. A code held from one
 production trim at 27 C and 1.2 V reads 67.37 to 68.49 dBohm over the 12
@@ -32,11 +32,11 @@ Ports
    * - in
      - input
      - photodiode current, sits 0.29 to 0.44 V above vss (rgc_input bench
-       at typ, slow_hot and fast_cold, CI ca0631e)
+       at typ, slow_hot and fast_cold, CI e439f81)
    * - out
      - output
      - pulse output into a 150 fF comparator input, rests at 0.32 to 0.59 V at
-       the five corners (model bench, rest_transistors_v, CI ca0631e)
+       the five corners (model bench, rest_transistors_v, CI e439f81)
    * - iref
      - input
      - 20 uA bias reference, sunk from vdd
@@ -121,7 +121,7 @@ reset.
 Results
 -------
 
-The figures below are from the CI run of commit ca0631e on 2026-12-23, in a
+The figures below are from the CI run of commit e439f81 on 2026-12-23, in a
 clean clone with an empty HOME. In the models configurations atrgc13 and
 atrgc13_hot the drawn core (rgc_input, interstage, trim_array) is simulated
 from its extracted layout and the other blocks from their schematics with
@@ -145,210 +145,210 @@ take 8 fixed seeds at typ. The README gives the same table.
      - 53.11 mV
      - typ
      - extracted core
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - pulse
      - 44.8 to 56.3 mV
      - 51.74 to 53.11 mV
      - all five
      - extracted core
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - startup
      - 10 us or less
      - 4.76 us
      - slow_cold
      - extracted core
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - power
      - 9.6 mW or less
      - 3.08 mW
      - typ
      - extracted core
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - zt_trimmed
      - 67 to 69 dBohm
      - 68.03 to 68.19 dBohm
      - all five
      - extracted core
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - zt_trimmed_mismatch
      - 67 to 69 dBohm
      - 67.73 to 68.15 dBohm
      - typ
      - extracted core
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - trim_range
      - 2.4 dB or more
      - 2.77 dB
      - slow_hot
      - extracted core
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - zt_untrimmed_spread
      - reported
      - 66.42 to 68.44 dBohm (mean less and plus 3 sigma)
      - typ
      - extracted core
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - bandwidth
      - 700 MHz or more
      - 716.7 MHz
      - slow_hot, code 15
      - extracted core
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - peaking
      - 1.0 dB or less
      - 0.81 dB
      - slow_hot, code 15
      - extracted core
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - overshoot
      - 15% or less
      - 12.9%
      - slow_hot, code 15
      - extracted core
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - noise
      - 350 nA or less
      - 341.2 nA (308.2 nA at slow_hot)
      - typ_hot_high
      - extracted core
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - noise_stretch
      - 250 nA or less
      - 341.2 nA, not met (stretch)
      - typ_hot_high
      - extracted core
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - overload_recovery
      - 10 ns or less (stretch)
      - 7.23 ns
      - slow_cold
      - extracted core
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - model_gain
      - 0.5 dB or less
      - 0.10 dB
      - fast_cold
      - model against extracted core
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - logic_bench
      - 0 failures
      - 0
      - none (RTL and model)
      - model
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - logic_reset
      - 0 unknown outputs
      - 0
      - none (RTL)
      - RTL in Icarus
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - flow_setup
      - 0 ns or more
      - 79.14 ns
      - slow and fast library corners, 5% derate
      - routed trim_search
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - flow_hold
      - 0 ns or more
      - 0.168 ns
      - slow and fast library corners, 5% derate
      - routed trim_search
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - flow_routing
      - 0 violations
      - 0
      - none
      - routed trim_search
-     - CI ca0631e, atrgc13
+     - CI e439f81, atrgc13
    * - noise_hot_crossings (own)
      - 350 nA or less
      - 343.4 nA
      - ff, 1.32 V, 125 C (six 125 C crossings)
      - extracted core
-     - CI ca0631e, atrgc13_hot
+     - CI e439f81, atrgc13_hot
    * - zt_held (own)
      - 67 to 69 dBohm
      - 67.37 to 68.49 dBohm
      - 12 corners
      - schematic
-     - CI ca0631e, atrgc13_own
+     - CI e439f81, atrgc13_own
    * - zt_held_mismatch (own)
      - 67 to 69 dBohm
      - 67.95 to 68.17 dBohm
      - typ
      - schematic
-     - CI ca0631e, atrgc13_own
+     - CI e439f81, atrgc13_own
    * - m2_headroom, m2_headroom_test (own)
      - 50 mV or more
      - 63.7 mV, 61.4 mV at 25 uA
      - fs, 1.08 V, 125 C
      - schematic
-     - CI ca0631e, atrgc13_own
+     - CI e439f81, atrgc13_own
    * - m4_headroom, m4_headroom_test (own)
      - 50 mV or more
      - 173 mV, 208 mV at 25 uA
      - ff, 1.08 V, 125 C, low resistors
      - schematic
-     - CI ca0631e, atrgc13_own
+     - CI e439f81, atrgc13_own
    * - load_sink_headroom, load_sink_headroom_test (own)
      - 50 mV or more
      - 149 mV, 101 mV at 25 uA
      - slow_hot
      - schematic
-     - CI ca0631e, atrgc13_own
+     - CI e439f81, atrgc13_own
    * - input_sink_headroom, input_sink_headroom_test (own)
      - 50 mV or more
      - 63.4 mV, 73.6 mV at 25 uA
      - slow_cold
      - schematic
-     - CI ca0631e, atrgc13_own
+     - CI e439f81, atrgc13_own
    * - bias_startup (own)
      - 2 us or less
      - 1.17 us
      - slow_hot
      - schematic
-     - CI ca0631e, atrgc13_own
+     - CI e439f81, atrgc13_own
    * - bias_loop (own)
      - 10% or less
      - 2.4%
      - fast_cold
      - schematic
-     - CI ca0631e, atrgc13_own
+     - CI e439f81, atrgc13_own
    * - offset (own)
      - 30 mV or less
      - 15.7 mV
      - typ
      - schematic
-     - CI ca0631e, atrgc13_own
+     - CI e439f81, atrgc13_own
    * - array_range_up (own)
      - 2.4 dB or more
      - 2.65 dB
      - sf, 1.08 V, -40 C
      - schematic
-     - CI ca0631e, atrgc13_own
+     - CI e439f81, atrgc13_own
    * - array_range_down (own)
      - 2.4 dB or more
      - 2.28 dB, not met
      - sf, 1.08 V, -40 C
      - schematic
-     - CI ca0631e, atrgc13_own
+     - CI e439f81, atrgc13_own
    * - array_step, array_monotonic (own)
      - 0.6 dB or less, 0.1 dB or more
      - 0.513 dB, 0.253 dB
      - 12 corners
      - schematic
-     - CI ca0631e, atrgc13_own
+     - CI e439f81, atrgc13_own
    * - array_step_mismatch, array_monotonic_mismatch (own)
      - 0.6 dB or less, 0.1 dB or more
      - 0.502 dB, 0.273 dB
      - typ
      - schematic
-     - CI ca0631e, atrgc13_own
+     - CI e439f81, atrgc13_own
 
 The bandwidth at the found code, code 0 and code 15 is 861, 902 and 822 MHz at
 typ, 735, 767 and 717 MHz at slow_hot, 775, 810 and 774 MHz at slow_cold, 947,
 1043 and 924 MHz at fast_cold, and 840, 868 and 794 MHz at typ_hot_high
-(trim bench, CI ca0631e). At slow_hot, code 15, the peaking (0.81 dB) and the
+(trim bench, CI e439f81). At slow_hot, code 15, the peaking (0.81 dB) and the
 overshoot (12.9%) are within their limits and over their design targets of
 0.7 dB and 12%. The inter-stage's loop gain at 10 MHz is 20.8 to 21.6 dB, and
 its phase margin 76.0 to 78.5 degrees at code 0 and 65.7 to 67.4 degrees at
@@ -434,7 +434,7 @@ values, is the row model_gain. The ratios of bandwidth and noise are figures
 with a design target of 10%; they hold it at every corner, the noise at
 fast_cold by 0.4%.
 
-.. list-table:: Model against the extracted core (model bench, CI ca0631e)
+.. list-table:: Model against the extracted core (model bench, CI e439f81)
    :header-rows: 1
 
    * - Corner
@@ -487,7 +487,7 @@ Curves
 
 The curves are drawn by benches/plot_datasheet.py (``make plots``) from the
 extracted core at commit 21a1667, whose circuits and layouts are those of
-commit ca0631e. Each picture names its run in its footnote. The codes are
+commit e439f81. Each picture names its run in its footnote. The codes are
 those of the search on the transistors.
 
 .. figure:: transimpedance.png

@@ -415,7 +415,7 @@ a models configuration that takes rgc_input, interstage and trim_array from
 their layouts and bias and cs1 from their schematics, and rgc_input's DRC, LVS
 and extraction moved into the inter-stage's configuration. The real bias and
 the next stage raised the worst input impedance from 105.7 to 117.2 Ohm at
-slow_hot, against 130 Ohm (CI runs of commits f4afac7 and ca0631e).
+slow_hot, against 130 Ohm (CI runs of commits f4afac7 and e439f81).
 
 Model's bandwidth and noise strayed from the transistors
 --------------------------------------------------------
@@ -429,4 +429,4 @@ response from 10 MHz to 2 GHz: a pole pair for the input stage, the stage's
 s and s^2 terms at every code, a zero and a pole for the lift and a pole pair
 for the output, and a white part with a rising part for the noise. The ratios
 of model to transistors are then 0.992 to 1.026 for the bandwidth and 0.975 to
-1.096 for the noise at the five corners (CI run of commit ca0631e).
+1.096 for the noise at the five corners (CI run of commit e439f81).
