@@ -268,10 +268,10 @@ slow_hot out sat 0.21 to 0.25 V above vss and fell another 80 mV during the
 25 uA test step, while the buffer's sink units (mirrored from the 5 um by 1 um
 nsnk diode) need about 0.19 V, so the sink kept 24 mV at rest and -52 mV at the
 step. A mirror unit keeps the diode's VDSAT whatever its size. The follower now
-works into 1.3 kOhm of rsil to vss, which needs no headroom, and is 100 um wide
-so that out stays above 0.25 V at rest. Its gain follows its current, which
-adds about 0.3 dB to the supply spread of a held code and costs 3% of
-bandwidth.
+works into rsil to vss, which needs no headroom (1.3 kOhm and 100 um at the
+time, 1.0 kOhm and 70 um since the note on peaking at the top of the supply).
+Its gain follows its current, which adds about 0.3 dB to the supply spread of
+a held code and costs 3% of bandwidth.
 
 Open legs still loaded a and d
 ------------------------------
@@ -360,7 +360,7 @@ With the array a third larger, the 20 uA test step swings x a third further,
 and cs2's gain at the upper test current read 7.5% above its gain at rest.
 The search then read a DC step 0.5 to 0.65 dB above the 10 MHz value and ended
 low (67.52 dBohm at fast_cold). cs2 now has 162 Ohm of degeneration at 20 um,
-and its zero capacitor is 1.1 pF to keep the peaking where it was. The
+and its zero capacitor went to 1.1 pF to keep the peaking where it was. The
 difference is then 0.11 to 0.51 dB and the trimmed value 68.03 to 68.19 dBohm
 at the five corners (CI run of commit f4afac7).
 
@@ -430,3 +430,35 @@ s and s^2 terms at every code, a zero and a pole for the lift and a pole pair
 for the output, and a white part with a rising part for the noise. The ratios
 of model to transistors are then 0.992 to 1.026 for the bandwidth and 0.975 to
 1.096 for the noise at the five corners (CI run of commit e439f81).
+
+Peaking and overshoot over the limits at ss, 1.32 V, 125 C
+-----------------------------------------------------------
+With slow transistors, worst-case passives, 1.32 V and 125 C the extracted
+core peaked 1.02 dB at code 15 and overshot 15.5%, against 1.0 dB and 15%.
+No corner of the time paired slow transistors with the top of the supply, so
+the own row was added to atrgc13_hot first (corner slow_hot_high), where both
+figures missed. cs2's lift was sized against the fall of d at slow_hot, and it
+does not change with the supply: y over x reads 1.14 times its 10 MHz value
+at 400 MHz at 1.08 V and at 1.32 V alike. What changes is ahead of it and
+behind it. From 1.08 V to 1.32 V the booster's gm rises 6% and its output
+conductance falls 14% (schematic operating point), so the input impedance at
+10 MHz falls from 117 to 101 Ohm and d loses 0.07 dB at 400 MHz instead of
+0.26 dB, and the follower's current, which hangs from y, rises by half. We
+tried three changes in scratch decks on the extracted core, scoring the
+peaking at ss, 1.32 V, 125 C against the bandwidth at slow_hot, code 15:
+
+- A smaller zero capacitor alone (1.0 pF) gave 0.85 dB, 14.1% and 704 MHz.
+- More or less degeneration (100 to 280 Ohm) with the capacitor and load
+  re-centred gave 701 to 710 MHz at 0.93 dB, no better than the capacitor.
+- A lighter output pole buys bandwidth near 700 MHz for little peaking at
+  400 MHz. A follower of 70 um into 1.0 kOhm, with the 1.0 pF capacitor and
+  cs2's load raised to 562 Ohm to give back the follower's 0.24 dB, gave
+  0.88 dB at the failing corner and 711 MHz at slow_hot.
+
+The last one was built. The trim bench then gave 0.88 dB and 14.1% at
+slow_hot_high and 710.8 MHz at slow_hot, code 15 (signoff sim at commit
+COMMIT). Before cs2's load was raised, the model's search at fast_cold ran
+out of range at code 15. The booster's supply dependence
+stays, because its load and the input stage are drawn and hold the input
+impedance row.
+

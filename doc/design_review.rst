@@ -386,8 +386,8 @@ the blocks were being redrawn.
      - out sits 0.21 to 0.25 V above vss at slow_hot and near 0.15 V during
        the test step, and the follower's current follows the supply.
      - minor
-     - The follower is 100 um wide. out's level at rest and at the test
-       current is in the operating-point record.
+     - out's level at rest and at the test current is in the
+       operating-point record.
      - doc/operating_point.txt (level_out, out at 25 uA)
 
 Review of the drawn core: benches, tests, faults and documents
@@ -525,6 +525,12 @@ before anything was built. The findings on noise and on running the project:
      - typ_hot_high has typical passives; ff at 1.32 V with typical passives
        and ss and tt with best-case ones are crossings of atrgc13_hot.
      - row noise at typ_hot_high; own row noise_hot_crossings
+   * - 52
+     - 1.02 dB peaking and 15.5% overshoot at code 15 with ss, worst-case
+       passives, 1.32 V and 125 C, which no row held.
+     - blocks peaking
+     - cs2's zero at 1.0 pF, the follower 70 um into 1.0 kOhm.
+     - own rows of atrgc13_hot at slow_hot_high
 
 Review of the covered input's plan
 ----------------------------------
