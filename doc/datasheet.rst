@@ -486,38 +486,37 @@ Curves
 ------
 
 The curves are drawn by benches/plot_datasheet.py (``make plots``) from the
-extracted core at commit 21a1667, whose circuits and layouts are those of
-commit e439f81. Each picture names its run in its footnote. The codes are
+extracted core at commit 18922f7. Each picture names its run in its footnote. The codes are
 those of the search on the transistors.
 
 .. figure:: transimpedance.png
 
    Transimpedance at codes 0, found and 15, at typ (solid) and slow_hot
-   (dashed). The found code is 10 at typ and 6 at slow_hot. The -3 dB point is
-   861, 902 and 822 MHz at the found code, code 0 and code 15 at typ, and 735,
-   767 and 717 MHz at slow_hot.
+   (dashed). The found code is 10 at typ and 7 at slow_hot. The -3 dB point is
+   851, 891 and 813 MHz at the found code, code 0 and code 15 at typ, and 722,
+   761 and 711 MHz at slow_hot.
 
 .. figure:: pulse.png
 
    Output for a 20 uA, 5 ns photocurrent pulse with 200 ps edges at the found
-   code, 53.11 mV at typ and 51.73 mV at slow_hot.
+   code, 52.89 mV at typ and 53.63 mV at slow_hot.
 
 .. figure:: noise.png
 
    Input-referred noise current density at the found code. Integrated from
-   1 MHz to 2 GHz it gives 289 nA at typ and 308 nA at slow_hot.
+   1 MHz to 2 GHz it gives 287 nA at typ and 300 nA at slow_hot.
 
 .. figure:: temperature.png
 
    Transimpedance at 10 MHz with code 10, found by a search at 27 C and 1.2 V
    on the typical process, held from -40 C to 125 C at three supplies. It
-   reads 68.10 to 68.36 dBohm at 1.2 V, 67.60 to 67.82 dBohm at 1.08 V and
-   68.48 to 68.68 dBohm at 1.32 V.
+   reads 68.10 to 68.35 dBohm at 1.2 V, 67.59 to 67.75 dBohm at 1.08 V and
+   68.48 to 68.71 dBohm at 1.32 V.
 
 .. figure:: trim_steps.png
 
    Transimpedance at 10 MHz against the code at the five corners, with the
-   found code circled (10, 6, 6, 14 and 9 at typ, slow_hot, slow_cold,
+   found code circled (10, 7, 7, 14 and 9 at typ, slow_hot, slow_cold,
    fast_cold and typ_hot_high).
 
 .. figure:: core_layout.png
