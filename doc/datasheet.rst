@@ -13,10 +13,10 @@ input, reads the output step and picks the code with trim_search, a
 successive-approximation block in SystemVerilog. A larger photocurrent pulls
 the output down.
 
-In the CI run of commit e439f81 the search trims the macro to 68.03 to 68.19
-dBohm at the five corners, and the least bandwidth at any code is 716.7 MHz
+In the CI run of commit b9ff417 the search trims the macro to 68.09 to 68.49
+dBohm at the five corners, and the least bandwidth at any code is 710.8 MHz
 (slow_hot, code 15), both on the extracted core. A code held from one
-production trim at 27 C and 1.2 V reads 67.37 to 68.49 dBohm over the 12
+production trim at 27 C and 1.2 V reads 67.32 to 68.87 dBohm over the 12
 corners and crossings of -40 to 125 C and 1.08 to 1.32 V, on the schematic
 (row zt_held of atrgc13_own). The figures below name their runs.
 
@@ -32,11 +32,11 @@ Ports
    * - in
      - input
      - photodiode current, sits 0.29 to 0.44 V above vss (rgc_input bench
-       at typ, slow_hot and fast_cold, CI e439f81)
+       at typ, slow_hot and fast_cold, CI b9ff417)
    * - out
      - output
-     - pulse output into a 150 fF comparator input, rests at 0.32 to 0.59 V at
-       the five corners (model bench, rest_transistors_v, CI e439f81)
+     - pulse output into a 150 fF comparator input, rests at 0.29 to 0.55 V at
+       the five corners (model bench, rest_transistors_v, CI b9ff417)
    * - iref
      - input
      - 20 uA bias reference, sunk from vdd
@@ -121,7 +121,7 @@ reset.
 Results
 -------
 
-The figures below are from the CI run of commit e439f81 on 2026-12-23, in a
+The figures below are from the CI run of commit b9ff417 on 2026-12-24, in a
 clean clone with an empty HOME. In the models configurations atrgc13 and
 atrgc13_hot the drawn core (rgc_input, interstage, trim_array) is simulated
 from its extracted layout and the other blocks from their schematics with
@@ -142,221 +142,229 @@ take 8 fixed seeds at typ. The README gives the same table.
      - Run
    * - pulse_typical
      - 44.8 to 56.3 mV
-     - 53.11 mV
+     - 52.89 mV
      - typ
      - extracted core
-     - CI e439f81, atrgc13
+     - CI b9ff417, atrgc13
    * - pulse
      - 44.8 to 56.3 mV
-     - 51.74 to 53.11 mV
+     - 52.79 to 53.95 mV
      - all five
      - extracted core
-     - CI e439f81, atrgc13
+     - CI b9ff417, atrgc13
    * - startup
      - 10 us or less
-     - 4.76 us
+     - 4.81 us
      - slow_cold
      - extracted core
-     - CI e439f81, atrgc13
+     - CI b9ff417, atrgc13
    * - power
      - 9.6 mW or less
-     - 3.08 mW
+     - 3.16 mW
      - typ
      - extracted core
-     - CI e439f81, atrgc13
+     - CI b9ff417, atrgc13
    * - zt_trimmed
      - 67 to 69 dBohm
-     - 68.03 to 68.19 dBohm
+     - 68.09 to 68.49 dBohm
      - all five
      - extracted core
-     - CI e439f81, atrgc13
+     - CI b9ff417, atrgc13
    * - zt_trimmed_mismatch
      - 67 to 69 dBohm
-     - 67.73 to 68.15 dBohm
+     - 67.73 to 68.34 dBohm
      - typ
      - extracted core
-     - CI e439f81, atrgc13
+     - CI b9ff417, atrgc13
    * - trim_range
      - 2.4 dB or more
-     - 2.77 dB
-     - slow_hot
-     - extracted core
-     - CI e439f81, atrgc13
-   * - zt_untrimmed_spread
-     - reported
-     - 66.42 to 68.44 dBohm (mean less and plus 3 sigma)
-     - typ
-     - extracted core
-     - CI e439f81, atrgc13
-   * - bandwidth
-     - 700 MHz or more
-     - 716.7 MHz
-     - slow_hot, code 15
-     - extracted core
-     - CI e439f81, atrgc13
-   * - peaking
-     - 1.0 dB or less
-     - 0.81 dB
-     - slow_hot, code 15
-     - extracted core
-     - CI e439f81, atrgc13
-   * - overshoot
-     - 15% or less
-     - 12.9%
-     - slow_hot, code 15
-     - extracted core
-     - CI e439f81, atrgc13
-   * - noise
-     - 350 nA or less
-     - 341.2 nA (308.2 nA at slow_hot)
-     - typ_hot_high
-     - extracted core
-     - CI e439f81, atrgc13
-   * - noise_stretch
-     - 250 nA or less
-     - 341.2 nA, not met (stretch)
-     - typ_hot_high
-     - extracted core
-     - CI e439f81, atrgc13
-   * - overload_recovery
-     - 10 ns or less (stretch)
-     - 7.23 ns
+     - 2.76 dB
      - slow_cold
      - extracted core
-     - CI e439f81, atrgc13
+     - CI b9ff417, atrgc13
+   * - zt_untrimmed_spread
+     - reported
+     - 66.43 to 68.39 dBohm (mean less and plus 3 sigma)
+     - typ
+     - extracted core
+     - CI b9ff417, atrgc13
+   * - bandwidth
+     - 700 MHz or more
+     - 710.8 MHz
+     - slow_hot, code 15
+     - extracted core
+     - CI b9ff417, atrgc13
+   * - peaking
+     - 1.0 dB or less
+     - 0.69 dB
+     - slow_hot, code 15
+     - extracted core
+     - CI b9ff417, atrgc13
+   * - overshoot
+     - 15% or less
+     - 11.8%
+     - slow_hot, code 15
+     - extracted core
+     - CI b9ff417, atrgc13
+   * - noise
+     - 350 nA or less
+     - 339.5 nA (300.1 nA at slow_hot)
+     - typ_hot_high
+     - extracted core
+     - CI b9ff417, atrgc13
+   * - noise_stretch
+     - 250 nA or less
+     - 339.5 nA, **not met** (stretch)
+     - typ_hot_high
+     - extracted core
+     - CI b9ff417, atrgc13
+   * - overload_recovery
+     - 10 ns or less (stretch)
+     - 7.25 ns
+     - slow_cold
+     - extracted core
+     - CI b9ff417, atrgc13
    * - model_gain
      - 0.5 dB or less
      - 0.10 dB
      - fast_cold
      - model against extracted core
-     - CI e439f81, atrgc13
+     - CI b9ff417, atrgc13
    * - logic_bench
      - 0 failures
      - 0
      - none (RTL and model)
      - model
-     - CI e439f81, atrgc13
+     - CI b9ff417, atrgc13
    * - logic_reset
      - 0 unknown outputs
      - 0
      - none (RTL)
      - RTL in Icarus
-     - CI e439f81, atrgc13
+     - CI b9ff417, atrgc13
    * - flow_setup
      - 0 ns or more
      - 79.14 ns
      - slow and fast library corners, 5% derate
      - routed trim_search
-     - CI e439f81, atrgc13
+     - CI b9ff417, atrgc13
    * - flow_hold
      - 0 ns or more
      - 0.168 ns
      - slow and fast library corners, 5% derate
      - routed trim_search
-     - CI e439f81, atrgc13
+     - CI b9ff417, atrgc13
    * - flow_routing
      - 0 violations
      - 0
      - none
      - routed trim_search
-     - CI e439f81, atrgc13
+     - CI b9ff417, atrgc13
    * - noise_hot_crossings (own)
      - 350 nA or less
-     - 343.4 nA
+     - 341.8 nA
      - ff, 1.32 V, 125 C (six 125 C crossings)
      - extracted core
-     - CI e439f81, atrgc13_hot
+     - CI b9ff417, atrgc13_hot
+   * - bandwidth_hot_high, peaking_hot_high, overshoot_hot_high (own)
+     - 700 MHz or more, 1.0 dB or less, 15% or less
+     - 766.0 MHz, 0.88 dB, 14.1%
+     - ss, worst-case passives, 1.32 V, 125 C, code 15
+     - extracted core
+     - CI b9ff417, atrgc13_hot
    * - zt_held (own)
      - 67 to 69 dBohm
-     - 67.37 to 68.49 dBohm
+     - 67.32 to 68.87 dBohm
      - 12 corners
      - schematic
-     - CI e439f81, atrgc13_own
+     - CI b9ff417, atrgc13_own
    * - zt_held_mismatch (own)
      - 67 to 69 dBohm
-     - 67.95 to 68.17 dBohm
+     - 67.92 to 68.14 dBohm
      - typ
      - schematic
-     - CI e439f81, atrgc13_own
+     - CI b9ff417, atrgc13_own
    * - m2_headroom, m2_headroom_test (own)
      - 50 mV or more
      - 63.7 mV, 61.4 mV at 25 uA
      - fs, 1.08 V, 125 C
      - schematic
-     - CI e439f81, atrgc13_own
+     - CI b9ff417, atrgc13_own
    * - m4_headroom, m4_headroom_test (own)
      - 50 mV or more
      - 173 mV, 208 mV at 25 uA
      - ff, 1.08 V, 125 C, low resistors
      - schematic
-     - CI e439f81, atrgc13_own
+     - CI b9ff417, atrgc13_own
    * - load_sink_headroom, load_sink_headroom_test (own)
      - 50 mV or more
      - 149 mV, 101 mV at 25 uA
      - slow_hot
      - schematic
-     - CI e439f81, atrgc13_own
+     - CI b9ff417, atrgc13_own
    * - input_sink_headroom, input_sink_headroom_test (own)
      - 50 mV or more
      - 63.4 mV, 73.6 mV at 25 uA
      - slow_cold
      - schematic
-     - CI e439f81, atrgc13_own
+     - CI b9ff417, atrgc13_own
    * - bias_startup (own)
      - 2 us or less
      - 1.17 us
      - slow_hot
      - schematic
-     - CI e439f81, atrgc13_own
+     - CI b9ff417, atrgc13_own
    * - bias_loop (own)
      - 10% or less
      - 2.4%
      - fast_cold
      - schematic
-     - CI e439f81, atrgc13_own
+     - CI b9ff417, atrgc13_own
    * - offset (own)
      - 30 mV or less
      - 15.7 mV
      - typ
      - schematic
-     - CI e439f81, atrgc13_own
+     - CI b9ff417, atrgc13_own
    * - array_range_up (own)
      - 2.4 dB or more
      - 2.65 dB
      - sf, 1.08 V, -40 C
      - schematic
-     - CI e439f81, atrgc13_own
+     - CI b9ff417, atrgc13_own
    * - array_range_down (own)
      - 2.4 dB or more
-     - 2.28 dB, not met
+     - 2.28 dB, **not met**
      - sf, 1.08 V, -40 C
      - schematic
-     - CI e439f81, atrgc13_own
+     - CI b9ff417, atrgc13_own
    * - array_step, array_monotonic (own)
      - 0.6 dB or less, 0.1 dB or more
      - 0.513 dB, 0.253 dB
      - 12 corners
      - schematic
-     - CI e439f81, atrgc13_own
+     - CI b9ff417, atrgc13_own
    * - array_step_mismatch, array_monotonic_mismatch (own)
      - 0.6 dB or less, 0.1 dB or more
      - 0.502 dB, 0.273 dB
      - typ
      - schematic
-     - CI e439f81, atrgc13_own
+     - CI b9ff417, atrgc13_own
 
-The bandwidth at the found code, code 0 and code 15 is 861, 902 and 822 MHz at
-typ, 735, 767 and 717 MHz at slow_hot, 775, 810 and 774 MHz at slow_cold, 947,
-1043 and 924 MHz at fast_cold, and 840, 868 and 794 MHz at typ_hot_high
-(trim bench, CI e439f81). At slow_hot, code 15, the peaking (0.81 dB) and the
-overshoot (12.9%) are within their limits and over their design targets of
-0.7 dB and 12%. The inter-stage's loop gain at 10 MHz is 20.8 to 21.6 dB, and
+The bandwidth at the found code, code 0 and code 15 is 851, 891 and 813 MHz at
+typ, 722, 761 and 711 MHz at slow_hot, 753, 798 and 765 MHz at slow_cold, 939,
+1032 and 916 MHz at fast_cold, and 831, 858 and 786 MHz at typ_hot_high
+(trim bench, CI b9ff417). At slow_hot, code 15, the peaking (0.69 dB) and the
+overshoot (11.8%) are within their design targets of 0.7 dB and 12%. With
+slow transistors, worst-case passives, 1.32 V and 125 C they are 0.88 dB and
+14.1% at code 15, within the limits and over the targets (own rows of
+atrgc13_hot). The inter-stage's loop gain at 10 MHz is 20.8 to 21.6 dB, and
 its phase margin 76.0 to 78.5 degrees at code 0 and 65.7 to 67.4 degrees at
-code 15. The noise row is met with 9 nA to spare at tt, 1.32 V, 125 C, and the
-stretch row of 250 nA is not met. The own row array_range_down is not met: the
-array alone has 2.28 dB of range down with slow NMOS and fast PMOS at 1.08 V,
--40 C, while the whole macro keeps the trim_range row at the five corners
-(signoff/pending).
+code 15. The noise row is met with 10 nA to spare at tt, 1.32 V, 125 C, and
+the stretch row of 250 nA is not met. The own row array_range_down is not
+met: the array alone has 2.28 dB of range down with slow NMOS and fast PMOS at
+1.08 V, -40 C, while the whole macro keeps the trim_range row at the five
+corners (signoff/pending).
 
 Real-number model
 -----------------
@@ -418,13 +426,13 @@ make check-model fails when a block run at typ moves one of them by more than
        with no photocurrent
      - cs1, cs2 and out_buffer in a chain, driven from d's level through the
        inter-stage's output resistance, 150 fF at out
-     - 1.431, 677 MHz, 851 MHz, 1.85 GHz, 0.78, 0.468 V
+     - 1.427, 733 MHz, 909 MHz, 2.00 GHz, 0.79, 0.432 V
    * - NOISE_DENSITY, NOISE_CORNER_HZ
      - N and f_c, fitted to the noise of rgc_input at a, of the inter-stage at
        d and of the output stages at out, each referred to in through the
        model's transfer
      - the three runs above
-     - 7.01 pA/sqrt(Hz), 665 MHz
+     - 7.01 pA/sqrt(Hz), 664 MHz
 
 The bench then runs trim_search on the model with the tester's currents and
 threshold, measures the model's midband transimpedance at the code it finds,
@@ -434,7 +442,7 @@ values, is the row model_gain. The ratios of bandwidth and noise are figures
 with a design target of 10%; they hold it at every corner, the noise at
 fast_cold by 0.4%.
 
-.. list-table:: Model against the extracted core (model bench, CI e439f81)
+.. list-table:: Model against the extracted core (model bench, CI b9ff417)
    :header-rows: 1
 
    * - Corner
@@ -444,50 +452,50 @@ fast_cold by 0.4%.
      - Noise, model / transistors (nA)
      - Rest level, model / transistors (V)
    * - typ
-     - 10
-     - 68.16 / 68.16
-     - 883 / 861, ratio 1.026
-     - 301 / 289, ratio 1.044
-     - 0.468 / 0.469
+     - 11
+     - 68.58 / 68.57
+     - 854 / 838, ratio 1.020
+     - 294 / 277, ratio 1.060
+     - 0.432 / 0.434
    * - slow_hot
      - 7
-     - 68.39 / 68.40
-     - 723 / 728, ratio 0.992
-     - 292 / 300, ratio 0.975
-     - 0.360 / 0.360
+     - 68.39 / 68.39
+     - 725 / 722, ratio 1.005
+     - 294 / 300, ratio 0.979
+     - 0.327 / 0.327
    * - slow_cold
-     - 6
-     - 68.29 / 68.19
-     - 792 / 775, ratio 1.022
-     - 228 / 231, ratio 0.987
-     - 0.323 / 0.325
+     - 7
+     - 68.58 / 68.49
+     - 763 / 753, ratio 1.014
+     - 223 / 223, ratio 0.999
+     - 0.294 / 0.295
    * - fast_cold
      - 14
-     - 68.13 / 68.03
-     - 965 / 947, ratio 1.019
-     - 292 / 267, ratio 1.096
-     - 0.586 / 0.593
+     - 68.19 / 68.09
+     - 957 / 939, ratio 1.019
+     - 291 / 265, ratio 1.096
+     - 0.545 / 0.552
    * - typ_hot_high
      - 10
-     - 68.57 / 68.53
-     - 847 / 827, ratio 1.024
-     - 347 / 332, ratio 1.046
-     - 0.585 / 0.588
+     - 68.59 / 68.55
+     - 840 / 818, ratio 1.026
+     - 345 / 330, ratio 1.045
+     - 0.544 / 0.548
 
 The array law meets the inter-stage's measured transimpedance within 0.005 dB
 at every code and corner (leg_law_error_db). The model has no low-frequency
 doublet, so its DC step equals its midband value. On the transistors the DC
-step reads 0.11 to 0.51 dB above the midband value, and the blocks on their
+step reads 0.08 to 0.48 dB above the midband value, and the blocks on their
 own show -0.22 to -0.05 dB of it (dc_over_midband figures), so the model's
-search can end one code away from the transistors' search (code 7 against 6
-at slow_hot, 10 against 9 at typ_hot_high).
+search can end one code away from the transistors' search (code 11 against 10
+at typ, 10 against 9 at typ_hot_high).
 
 Curves
 ------
 
 The curves are drawn by benches/plot_datasheet.py (``make plots``) from the
-extracted core at commit 18922f7. Each picture names its run in its footnote. The codes are
-those of the search on the transistors.
+extracted core at commit 18922f7. Each picture names its run in its footnote.
+The codes are those of the search on the transistors.
 
 .. figure:: transimpedance.png
 

@@ -456,9 +456,11 @@ peaking at ss, 1.32 V, 125 C against the bandwidth at slow_hot, code 15:
   0.88 dB at the failing corner and 711 MHz at slow_hot.
 
 The last one was built. The trim bench then gave 0.88 dB and 14.1% at
-slow_hot_high and 710.8 MHz at slow_hot, code 15 (signoff sim on the
-circuits of commit d33ac5e). Before cs2's load was raised, the model's
-search at fast_cold ran out of range at code 15. The booster's supply
-dependence stays, because its load and the input stage are drawn and hold
-the input impedance row.
+slow_hot_high and 710.8 MHz at slow_hot, code 15 (CI run of commit b9ff417).
+Before cs2's load was raised, the model's search at fast_cold ran out of
+range at code 15. With ff and high resistors the production search now ends
+one code higher, so the held value at 1.32 V and -40 C rose from 68.49 to
+68.87 dBohm (runs/crossings.rst). The booster's supply dependence stays,
+because its load and the input stage are drawn and hold the input impedance
+row.
 

@@ -500,9 +500,9 @@ before anything was built. The findings on noise and on running the project:
        1.32 V, 125 C, and a model that read 18% to 27% low in bandwidth.
      - costs margin
      - Noise first, without chasing 770 MHz. The bandwidth at slow_hot,
-       code 15, is 717 MHz and the phase margin at code 15 is 65.7 degrees or
-       more. The peaking at slow_hot is 0.81 dB, over its 0.7 dB target. The
-       model's bandwidth is left for the model's own round.
+       code 15, is 711 MHz and the phase margin at code 15 is 65.7 degrees or
+       more. The peaking at slow_hot is 0.69 dB, within its 0.7 dB target.
+       The model's bandwidth is left for the model's own round.
      - rows bandwidth, peaking and overshoot at five corners; the trim bench's
        phase_margin_deg; the model bench's bw_model_mhz and
        bw_transistors_mhz

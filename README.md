@@ -2,7 +2,7 @@
 
 atrgc13 is a hard-macro optical front end for a pulsed time-of-flight receiver on IHP SG13G2. A regulated-cascode input takes the photodiode current at low impedance, a shunt-feedback inter-stage sets the transimpedance through a 4-bit trim array, and two common-source stages and a source follower drive the pulse into a 150 fF comparator input. The production trim forces two DC test currents, reads the output step and picks the code with a successive-approximation search written in SystemVerilog, which runs against the transistors in ngspice through d_cosim.
 
-Every block is transistors and the search runs in the loop. rgc_input, interstage and trim_array are drawn, and the main, trim, overload, model and noise benches simulate their extracted netlists. A real-number model of the macro takes its parameters from runs of the blocks on their own and runs in Icarus and Verilator, and trim_search has a self-checking bench around the model, a reset test and a pass through the stock OpenROAD flow. In the CI run of commit e439f81 every binding row of the specification is met at the five corners (atrgc13 ends in SIGNOFF PASS) and the stretch row on noise is not. The input noise is 341 nA at tt, 1.32 V, 125 C and 343 nA at most at the six other 125 C crossings (extracted core), and the least bandwidth is 717 MHz (slow_hot, code 15). A code held from a production trim at 27 C and 1.2 V reads 67.37 to 68.49 dBohm from -40 C to 125 C and 1.08 V to 1.32 V on the schematic (row zt_held of atrgc13_own, 12 corners and crossings). One own row is open: the trim array alone has less than 2.4 dB of range down at two corners, 2.28 dB at least, with slow NMOS and fast PMOS at 1.08 V and -40 C (signoff/pending). The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+Every block is transistors and the search runs in the loop. rgc_input, interstage and trim_array are drawn, and the main, trim, overload, model and noise benches simulate their extracted netlists. A real-number model of the macro takes its parameters from runs of the blocks on their own and runs in Icarus and Verilator, and trim_search has a self-checking bench around the model, a reset test and a pass through the stock OpenROAD flow. In the CI run of commit b9ff417 every binding row of the specification is met at the five corners (atrgc13 ends in SIGNOFF PASS) and the stretch row on noise is not. The input noise is 340 nA at tt, 1.32 V, 125 C and 342 nA at most at the six other 125 C crossings (extracted core), and the least bandwidth is 711 MHz (slow_hot, code 15). A code held from a production trim at 27 C and 1.2 V reads 67.32 to 68.87 dBohm from -40 C to 125 C and 1.08 V to 1.32 V on the schematic (row zt_held of atrgc13_own, 12 corners and crossings). One own row is open: the trim array alone has less than 2.4 dB of range down at two corners, 2.28 dB at least, with slow NMOS and fast PMOS at 1.08 V and -40 C (signoff/pending). The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Block diagram
 
@@ -33,54 +33,55 @@ The plan placed a follower (M3) inside the inter-stage loop. It was dropped, bec
 
 ## Results
 
-From the CI run of commit e439f81 on 2026-12-23 in a clean clone in a folder whose name has capitals (/work/CI-clone), beside the shared lock (`.ci/run` under `env -i` with PATH, PDK_ROOT, FLOW_HOME and CI=true kept and an empty HOME, exit 0, 12 min 54 s wall and 81 CPU minutes on 8 cores). atrgc13, atrgc13_hot, interstage, rgc_input and trim_array end in SIGNOFF PASS, and atrgc13_own in SIGNOFF OPEN. In atrgc13 and atrgc13_hot the drawn core (rgc_input, interstage, trim_array) is simulated from its extracted layout and the other blocks from their schematics with estimated wire loads ("extracted core" below). atrgc13_own simulates every block's schematic. Each value is the worst over the corners that the row names (typ, slow_hot, slow_cold, fast_cold and typ_hot_high, which is tt, 1.32 V, 125 C with typical passives), and the mismatch rows take 8 fixed seeds at typ.
+From the CI run of commit b9ff417 on 2026-12-24 in a clean clone in a folder whose name has capitals (/work/CI-clone), beside the shared lock (`.ci/run` under `env -i` with PATH, PDK_ROOT, FLOW_HOME and CI=true kept and an empty HOME, exit 0, 16 min 3 s wall and 101 CPU minutes on 8 cores). atrgc13, atrgc13_hot, interstage, rgc_input and trim_array end in SIGNOFF PASS, and atrgc13_own in SIGNOFF OPEN. In atrgc13 and atrgc13_hot the drawn core (rgc_input, interstage, trim_array) is simulated from its extracted layout and the other blocks from their schematics with estimated wire loads ("extracted core" below). atrgc13_own simulates every block's schematic. Each value is the worst over the corners that the row names (typ, slow_hot, slow_cold, fast_cold and typ_hot_high, which is tt, 1.32 V, 125 C with typical passives), and the mismatch rows take 8 fixed seeds at typ.
 
 | Row | Limit | Value | Corner | View | Run |
 |---|---|---|---|---|---|
-| pulse_typical | 44.8 to 56.3 mV | 53.11 mV | typ | extracted core | CI e439f81, atrgc13 |
-| pulse | 44.8 to 56.3 mV | 51.74 to 53.11 mV | all five | extracted core | CI e439f81, atrgc13 |
-| startup | 10 us or less | 4.76 us | slow_cold | extracted core | CI e439f81, atrgc13 |
-| power | 9.6 mW or less | 3.08 mW | typ | extracted core | CI e439f81, atrgc13 |
-| zt_trimmed | 67 to 69 dBohm | 68.03 to 68.19 dBohm | all five | extracted core | CI e439f81, atrgc13 |
-| zt_trimmed_mismatch | 67 to 69 dBohm | 67.73 to 68.15 dBohm | typ | extracted core | CI e439f81, atrgc13 |
-| trim_range | 2.4 dB or more | 2.77 dB | slow_hot | extracted core | CI e439f81, atrgc13 |
-| zt_untrimmed_spread | reported | 66.42 to 68.44 dBohm (mean less and plus 3 sigma) | typ | extracted core | CI e439f81, atrgc13 |
-| bandwidth | 700 MHz or more | 716.7 MHz | slow_hot, code 15 | extracted core | CI e439f81, atrgc13 |
-| peaking | 1.0 dB or less | 0.81 dB | slow_hot, code 15 | extracted core | CI e439f81, atrgc13 |
-| overshoot | 15% or less | 12.9% | slow_hot, code 15 | extracted core | CI e439f81, atrgc13 |
-| noise | 350 nA or less | 341.2 nA (308.2 nA at slow_hot) | typ_hot_high | extracted core | CI e439f81, atrgc13 |
-| noise_stretch | 250 nA or less | 341.2 nA, **not met** (stretch) | typ_hot_high | extracted core | CI e439f81, atrgc13 |
-| overload_recovery | 10 ns or less (stretch) | 7.23 ns | slow_cold | extracted core | CI e439f81, atrgc13 |
-| model_gain | 0.5 dB or less | 0.10 dB | fast_cold | model against extracted core | CI e439f81, atrgc13 |
-| logic_bench | 0 failures | 0 | none (RTL and model) | model | CI e439f81, atrgc13 |
-| logic_reset | 0 unknown outputs | 0 | none (RTL) | RTL in Icarus | CI e439f81, atrgc13 |
-| flow_setup | 0 ns or more | 79.14 ns | slow and fast library corners, 5% derate | routed trim_search | CI e439f81, atrgc13 |
-| flow_hold | 0 ns or more | 0.168 ns | slow and fast library corners, 5% derate | routed trim_search | CI e439f81, atrgc13 |
-| flow_routing | 0 violations | 0 | none | routed trim_search | CI e439f81, atrgc13 |
-| noise_hot_crossings (own) | 350 nA or less | 343.4 nA | ff, 1.32 V, 125 C (six 125 C crossings) | extracted core | CI e439f81, atrgc13_hot |
-| zt_held (own) | 67 to 69 dBohm | 67.37 to 68.49 dBohm | 12 corners | schematic | CI e439f81, atrgc13_own |
-| zt_held_mismatch (own) | 67 to 69 dBohm | 67.95 to 68.17 dBohm | typ | schematic | CI e439f81, atrgc13_own |
-| m2_headroom, m2_headroom_test (own) | 50 mV or more | 63.7 mV, 61.4 mV at 25 uA | fs, 1.08 V, 125 C | schematic | CI e439f81, atrgc13_own |
-| m4_headroom, m4_headroom_test (own) | 50 mV or more | 173 mV, 208 mV at 25 uA | ff, 1.08 V, 125 C, low resistors | schematic | CI e439f81, atrgc13_own |
-| load_sink_headroom, load_sink_headroom_test (own) | 50 mV or more | 149 mV, 101 mV at 25 uA | slow_hot | schematic | CI e439f81, atrgc13_own |
-| input_sink_headroom, input_sink_headroom_test (own) | 50 mV or more | 63.4 mV, 73.6 mV at 25 uA | slow_cold | schematic | CI e439f81, atrgc13_own |
-| bias_startup (own) | 2 us or less | 1.17 us | slow_hot | schematic | CI e439f81, atrgc13_own |
-| bias_loop (own) | 10% or less | 2.4% | fast_cold | schematic | CI e439f81, atrgc13_own |
-| offset (own) | 30 mV or less | 15.7 mV | typ | schematic | CI e439f81, atrgc13_own |
-| array_range_up (own) | 2.4 dB or more | 2.65 dB | sf, 1.08 V, -40 C | schematic | CI e439f81, atrgc13_own |
-| array_range_down (own) | 2.4 dB or more | 2.28 dB, **not met** | sf, 1.08 V, -40 C | schematic | CI e439f81, atrgc13_own |
-| array_step, array_monotonic (own) | 0.6 dB or less, 0.1 dB or more | 0.513 dB, 0.253 dB | 12 corners | schematic | CI e439f81, atrgc13_own |
-| array_step_mismatch, array_monotonic_mismatch (own) | 0.6 dB or less, 0.1 dB or more | 0.502 dB, 0.273 dB | typ | schematic | CI e439f81, atrgc13_own |
+| pulse_typical | 44.8 to 56.3 mV | 52.89 mV | typ | extracted core | CI b9ff417, atrgc13 |
+| pulse | 44.8 to 56.3 mV | 52.79 to 53.95 mV | all five | extracted core | CI b9ff417, atrgc13 |
+| startup | 10 us or less | 4.81 us | slow_cold | extracted core | CI b9ff417, atrgc13 |
+| power | 9.6 mW or less | 3.16 mW | typ | extracted core | CI b9ff417, atrgc13 |
+| zt_trimmed | 67 to 69 dBohm | 68.09 to 68.49 dBohm | all five | extracted core | CI b9ff417, atrgc13 |
+| zt_trimmed_mismatch | 67 to 69 dBohm | 67.73 to 68.34 dBohm | typ | extracted core | CI b9ff417, atrgc13 |
+| trim_range | 2.4 dB or more | 2.76 dB | slow_cold | extracted core | CI b9ff417, atrgc13 |
+| zt_untrimmed_spread | reported | 66.43 to 68.39 dBohm (mean less and plus 3 sigma) | typ | extracted core | CI b9ff417, atrgc13 |
+| bandwidth | 700 MHz or more | 710.8 MHz | slow_hot, code 15 | extracted core | CI b9ff417, atrgc13 |
+| peaking | 1.0 dB or less | 0.69 dB | slow_hot, code 15 | extracted core | CI b9ff417, atrgc13 |
+| overshoot | 15% or less | 11.8% | slow_hot, code 15 | extracted core | CI b9ff417, atrgc13 |
+| noise | 350 nA or less | 339.5 nA (300.1 nA at slow_hot) | typ_hot_high | extracted core | CI b9ff417, atrgc13 |
+| noise_stretch | 250 nA or less | 339.5 nA, **not met** (stretch) | typ_hot_high | extracted core | CI b9ff417, atrgc13 |
+| overload_recovery | 10 ns or less (stretch) | 7.25 ns | slow_cold | extracted core | CI b9ff417, atrgc13 |
+| model_gain | 0.5 dB or less | 0.10 dB | fast_cold | model against extracted core | CI b9ff417, atrgc13 |
+| logic_bench | 0 failures | 0 | none (RTL and model) | model | CI b9ff417, atrgc13 |
+| logic_reset | 0 unknown outputs | 0 | none (RTL) | RTL in Icarus | CI b9ff417, atrgc13 |
+| flow_setup | 0 ns or more | 79.14 ns | slow and fast library corners, 5% derate | routed trim_search | CI b9ff417, atrgc13 |
+| flow_hold | 0 ns or more | 0.168 ns | slow and fast library corners, 5% derate | routed trim_search | CI b9ff417, atrgc13 |
+| flow_routing | 0 violations | 0 | none | routed trim_search | CI b9ff417, atrgc13 |
+| noise_hot_crossings (own) | 350 nA or less | 341.8 nA | ff, 1.32 V, 125 C (six 125 C crossings) | extracted core | CI b9ff417, atrgc13_hot |
+| bandwidth_hot_high, peaking_hot_high, overshoot_hot_high (own) | 700 MHz or more, 1.0 dB or less, 15% or less | 766.0 MHz, 0.88 dB, 14.1% | ss, worst-case passives, 1.32 V, 125 C, code 15 | extracted core | CI b9ff417, atrgc13_hot |
+| zt_held (own) | 67 to 69 dBohm | 67.32 to 68.87 dBohm | 12 corners | schematic | CI b9ff417, atrgc13_own |
+| zt_held_mismatch (own) | 67 to 69 dBohm | 67.92 to 68.14 dBohm | typ | schematic | CI b9ff417, atrgc13_own |
+| m2_headroom, m2_headroom_test (own) | 50 mV or more | 63.7 mV, 61.4 mV at 25 uA | fs, 1.08 V, 125 C | schematic | CI b9ff417, atrgc13_own |
+| m4_headroom, m4_headroom_test (own) | 50 mV or more | 173 mV, 208 mV at 25 uA | ff, 1.08 V, 125 C, low resistors | schematic | CI b9ff417, atrgc13_own |
+| load_sink_headroom, load_sink_headroom_test (own) | 50 mV or more | 149 mV, 101 mV at 25 uA | slow_hot | schematic | CI b9ff417, atrgc13_own |
+| input_sink_headroom, input_sink_headroom_test (own) | 50 mV or more | 63.4 mV, 73.6 mV at 25 uA | slow_cold | schematic | CI b9ff417, atrgc13_own |
+| bias_startup (own) | 2 us or less | 1.17 us | slow_hot | schematic | CI b9ff417, atrgc13_own |
+| bias_loop (own) | 10% or less | 2.4% | fast_cold | schematic | CI b9ff417, atrgc13_own |
+| offset (own) | 30 mV or less | 15.7 mV | typ | schematic | CI b9ff417, atrgc13_own |
+| array_range_up (own) | 2.4 dB or more | 2.65 dB | sf, 1.08 V, -40 C | schematic | CI b9ff417, atrgc13_own |
+| array_range_down (own) | 2.4 dB or more | 2.28 dB, **not met** | sf, 1.08 V, -40 C | schematic | CI b9ff417, atrgc13_own |
+| array_step, array_monotonic (own) | 0.6 dB or less, 0.1 dB or more | 0.513 dB, 0.253 dB | 12 corners | schematic | CI b9ff417, atrgc13_own |
+| array_step_mismatch, array_monotonic_mismatch (own) | 0.6 dB or less, 0.1 dB or more | 0.502 dB, 0.273 dB | typ | schematic | CI b9ff417, atrgc13_own |
 
-The bandwidth at the found code, code 0 and code 15 is 861, 902 and 822 MHz at typ, 735, 767 and 717 MHz at slow_hot, 775, 810 and 774 MHz at slow_cold, 947, 1043 and 924 MHz at fast_cold, and 840, 868 and 794 MHz at typ_hot_high (extracted core). The trim bench also prints, at codes 0 and 15, the inter-stage's loop gain at 10 MHz (20.8 to 21.6 dB), its phase margin (76.0 to 78.5 degrees at code 0, 65.7 to 67.4 degrees at code 15, against a 65 degree target) and the capacitance on a at 10 MHz (267 to 281 fF at code 15, against a 300 fF target). The main bench prints the pulse's settling to 1% of its flat top from the start of its falling edge: 1.80 ns at typ, 2.13 ns at slow_hot, 1.88 ns at slow_cold, 1.61 ns at fast_cold and 2.57 ns at typ_hot_high. The noise at the six other 125 C crossings is 308.3 nA (sf, 1.08 V), 308.7 nA (fs, 1.08 V), 325.8 nA (tt, 1.2 V), 343.4 nA (ff, 1.32 V), 339.8 nA (ss, 1.32 V, best-case passives) and 340.8 nA (tt, 1.32 V, best-case passives), so the design target of 335 nA is missed at the four corners at 1.32 V; the record by block is runs/noise.rst. The peaking and overshoot at slow_hot, code 15, are over their design targets of 0.7 dB and 12%. At the code that its own search finds, the model's bandwidth is 0.992 to 1.026 times the transistors' and its noise 0.975 to 1.096 times (fast_cold), against a design target of 10% for both (model bench, bw_ratio and noise_ratio). The own configuration runs at the four corners, the skewed corners at -40 C and the crossings. What misses is listed in signoff/pending, the bandwidth attempts are in runs/bandwidth.rst, the noise record is runs/noise.rst and the crossing record is runs/crossings.rst.
+The bandwidth at the found code, code 0 and code 15 is 851, 891 and 813 MHz at typ, 722, 761 and 711 MHz at slow_hot, 753, 798 and 765 MHz at slow_cold, 939, 1032 and 916 MHz at fast_cold, and 831, 858 and 786 MHz at typ_hot_high (extracted core). The trim bench also prints, at codes 0 and 15, the inter-stage's loop gain at 10 MHz (20.8 to 21.6 dB), its phase margin (76.0 to 78.5 degrees at code 0, 65.7 to 67.4 degrees at code 15, against a 65 degree target) and the capacitance on a at 10 MHz (267 to 281 fF at code 15, against a 300 fF target). The main bench prints the pulse's settling to 1% of its flat top from the start of its falling edge: 1.80 ns at typ, 2.71 ns at slow_hot, 1.73 ns at slow_cold, 1.61 ns at fast_cold and 2.53 ns at typ_hot_high. The noise at the six other 125 C crossings is 308.0 nA (sf, 1.08 V), 308.3 nA (fs, 1.08 V), 324.8 nA (tt, 1.2 V), 341.8 nA (ff, 1.32 V), 337.7 nA (ss, 1.32 V, best-case passives) and 338.9 nA (tt, 1.32 V, best-case passives), so the design target of 335 nA is missed at the four corners at 1.32 V; the record by block is runs/noise.rst. The peaking and overshoot at slow_hot, code 15 (0.69 dB and 11.8%), are within their design targets of 0.7 dB and 12%, and at ss with worst-case passives, 1.32 V and 125 C they are 0.88 dB and 14.1% at code 15 (design notes, "Peaking and overshoot over the limits at ss, 1.32 V, 125 C"). At the code that its own search finds, the model's bandwidth is 1.005 to 1.026 times the transistors' and its noise 0.979 to 1.096 times (fast_cold), against a design target of 10% for both (model bench, bw_ratio and noise_ratio). The own configuration runs at the four corners, the skewed corners at -40 C and the crossings. What misses is listed in signoff/pending, the bandwidth attempts are in runs/bandwidth.rst, the noise record is runs/noise.rst and the crossing record is runs/crossings.rst.
 
-The planted faults cs2_rs_to_vdd (circuit, row pulse_typical), load_sink_on_nsnk (circuit, row model_gain), cs2_load_wide (circuit, cs2's load at half its resistance: row pulse_typical at 37.1 mV, and make check-model, which shows the model's POST_GAIN moving by -47.6%), trial_bit_inverted (logic, row logic_bench), search_code_unknown (logic, the search starting from an unknown code: the search's unit test), fixed_joint_via (layout, LVS of trim_array), and rb_to_vss and rb_to_vdd (booster slips planted in layout/rgc_input.py, row input_impedance of rgc_input at 486 and 817 ohm) were each caught in that run. No planted fault is left uncaught (tests/faults/misses.rst).
+The planted faults cs2_rs_to_vdd (circuit, row pulse_typical), load_sink_on_nsnk (circuit, row model_gain), cs2_load_wide (circuit, cs2's load at half its resistance: row pulse_typical at 37.3 mV, and make check-model, which shows the model's POST_GAIN moving by -47.2%), trial_bit_inverted (logic, row logic_bench), search_code_unknown (logic, the search starting from an unknown code: the search's unit test), fixed_joint_via (layout, LVS of trim_array), and rb_to_vss and rb_to_vdd (booster slips planted in layout/rgc_input.py, row input_impedance of rgc_input at 486 and 817 ohm) were each caught in that run. No planted fault is left uncaught (tests/faults/misses.rst).
 
 Some things are not judged by any row. bias, cs1, cs2 and out_buffer are not drawn, because the specification asks for the input stage, inter-stage and trim array only, and they carry estimated wire loads. atrgc13_own simulates the schematics of the drawn blocks, which carry none, because its rows are DC and 10 MHz figures and its op bench probes devices by their schematic names.
 
 ## Layout
 
-rgc_input, interstage and trim_array are drawn from the kit's PCells by one short KLayout script each (layout/rgc_input.py, layout/interstage.py, layout/trim_array.py), on shared primitives in layout/kit.py. layout/core.py runs the three and writes build/{cell}.gds. Each block is placed and wired by its own code, with the paths of a, d, in and g2 chosen for them. interstage and trim_array each have their own analog configuration in signoff/, which runs KLayout DRC, Magic extraction and LVS, and then the rows of one bench on the extracted netlist at typ, slow_hot and fast_cold; the interstage configuration also checks rgc_input's layout. rgc_input's own configuration runs its input-impedance row at the same corners. The models configurations atrgc13 and atrgc13_hot name their layouts, so their main, trim, overload, model and noise benches simulate the extracted core. The figures below are from the CI run of commit e439f81.
+rgc_input, interstage and trim_array are drawn from the kit's PCells by one short KLayout script each (layout/rgc_input.py, layout/interstage.py, layout/trim_array.py), on shared primitives in layout/kit.py. layout/core.py runs the three and writes build/{cell}.gds. Each block is placed and wired by its own code, with the paths of a, d, in and g2 chosen for them. interstage and trim_array each have their own analog configuration in signoff/, which runs KLayout DRC, Magic extraction and LVS, and then the rows of one bench on the extracted netlist at typ, slow_hot and fast_cold; the interstage configuration also checks rgc_input's layout. rgc_input's own configuration runs its input-impedance row at the same corners. The models configurations atrgc13 and atrgc13_hot name their layouts, so their main, trim, overload, model and noise benches simulate the extracted core. The figures below are from the CI run of commit b9ff417.
 
 | Block | Size (um) | Row | Limit | Worst, extracted | Corner |
 |---|---|---|---|---|---|
@@ -100,7 +101,7 @@ make test     # own tests, then signoff run on each configuration in signoff/, s
 
 `make layout` draws the three blocks into build/ (layout/core.py), and `make layout-png` redraws doc/core_layout.png. `make crossings` runs every bench at the crossings of atrgc13_own and rewrites runs/crossings.txt (outside CI, about 4 minutes on 8 cores). `make op-record` rewrites the operating-point record. `make model-record` rewrites the model's typ parameters (model/atrgc13_typ.svh, which the logic bench uses) from the model bench's block runs at typ, and `make check-model` fails when a block has moved one of them by more than 1%. `make plots` redraws the datasheet's curves in doc/ from the extracted core at the five corners (outside CI, about 5 minutes on 3 cores). It needs matplotlib, which was installed here from PyPI (package matplotlib). `make logic` runs the logic bench and the reset test, and `make flow` takes trim_search through the stock OpenROAD flow into build/flow/.
 
-The project needs the sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. In the CI run of commit e439f81 atrgc13, atrgc13_hot and the three drawn blocks end in SIGNOFF PASS, and atrgc13_own ends in SIGNOFF OPEN, because the item in signoff/pending is open. The configurations of `make test` run side by side, atrgc13 on every core and the others on two each, and their logs are printed once all have ended. It also needs ngspice 45 with d_cosim, Icarus Verilog 13, Verilator 5, KLayout, OpenROAD-flow-scripts under `FLOW_HOME`, and the IHP SG13G2 kit under `PDK_ROOT`.
+The project needs the sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. In the CI run of commit b9ff417 atrgc13, atrgc13_hot and the three drawn blocks end in SIGNOFF PASS, and atrgc13_own ends in SIGNOFF OPEN, because the item in signoff/pending is open. The configurations of `make test` run side by side, atrgc13 on every core and the others on two each, and their logs are printed once all have ended. It also needs ngspice 45 with d_cosim, Icarus Verilog 13, Verilator 5, KLayout, OpenROAD-flow-scripts under `FLOW_HOME`, and the IHP SG13G2 kit under `PDK_ROOT`.
 
 ## Files
 
