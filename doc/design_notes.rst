@@ -451,9 +451,9 @@ peaking at ss, 1.32 V, 125 C against the bandwidth at slow_hot, code 15:
 - More or less degeneration (100 to 280 Ohm) with the capacitor and load
   re-centred gave 701 to 710 MHz at 0.93 dB, no better than the capacitor.
 - A lighter output pole buys bandwidth near 700 MHz for little peaking at
-  400 MHz. A follower of 70 um into 1.0 kOhm, with the 1.0 pF capacitor and
-  cs2's load raised to 562 Ohm to give back the follower's 0.24 dB, gave
-  0.88 dB at the failing corner and 711 MHz at slow_hot.
+  400 MHz. We tried a follower of 70 um into 1.0 kOhm with the 1.0 pF
+  capacitor, and cs2's load raised to 562 Ohm to give back the follower's
+  0.24 dB.
 
 The last one was built. The trim bench then gave 0.88 dB and 14.1% at
 slow_hot_high and 710.8 MHz at slow_hot, code 15 (CI run of commit b9ff417).
